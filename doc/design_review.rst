@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan,
+and who worked concrete cases through it. The table keeps each fault that
+they could show, its severity, what the design does about it, and the test or
+run that covers it. A second reading of the plan raised three more cases,
+which follow the first eleven.
+
+Rows named ``bench.figure`` are figures of ``signoff run`` on
+``signoff/tarn_spin.toml``. The make targets run longer cases outside CI and
+write their results to ``doc/runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Cin keeps the part of the plate offset that follows the chopper sign
+       when reset is released, and loops 1 and 2 then see s1 = s2 and never
+       correct it. With offsets of (+1.0, -0.5, +0.3, -0.8) mV, 0.35 mV stays
+       along c for milliseconds.
+     - serious
+     - The Cin input plates are shorted in reset. Loops 1 and 2 count
+       independently until both steps are 1 LSB and four more cycles have
+       passed, so their common level cancels the stored charge. Then
+       c1 + c2 is frozen.
+     - ``make release-phases`` (loop bench released in each of the four
+       phases); ``track.ripple_uv`` with the field on from power-up.
+   * - 2
+     - A weak-inversion pair on a fixed current loses gm at 125 C, so the
+       output settles to only 93 to 96 % within a phase and the gain misses.
+     - serious
+     - The pair carries 380 uA at W/L 800 for 4.2 mS at 125 C. The settling
+       time constant is 146 ns at ss 125 C with the real load.
+     - ``track.gain`` at ss_hot and ff_hot.
+   * - 3
+     - The comparator's large preamp gate shares charge with the hold
+       capacitors and keeps memory of the last decision, so s1 takes the
+       wrong sign when V_os1 is small against V_os3.
+     - serious
+     - Each decision's difference is formed on the hold capacitors, and the
+       comparator inputs are equalised before every share.
+     - ``decide.decide_wrong`` (held phase values from a table, the case
+       and its mirror, through three cycles of the schedule).
+   * - 4
+     - The field reaches the comparator through two input pairs whose gains
+       differ, so at 30 to 40 mT every decision is the sign of the pairs'
+       mismatch.
+     - serious
+     - The held capacitors are cross-connected, so the common field term
+       cancels before a single preamp pair.
+     - ``decide.decide_wrong`` with a 40 mT common term.
+   * - 5
+     - The sense switches close on the edge that breaks the old bias path,
+       so the new sense contact meets Cin at the wrong voltage and the
+       amplifier clips.
+     - serious
+     - The old bias path opens at mid-clock 0, and the sense switches close
+       at clock 1.
+     - ``edge`` bench at every corner (peak OTA output and virtual-ground
+       excursion in clock 1).
+   * - 6
+     - The hold instant shares its edge with the output chopper and the DAC
+       step, so a late hold driver holds the output 20 % low.
+     - serious
+     - Every S&H holds at mid-clock 15, half a clock before the choppers flip.
+     - ``make skew`` (track bench with the hold and chopper controls skewed
+       by plus and minus 100 ps).
+   * - 7
+     - With a step register each, loops 1 and 2 move their common level
+       after the lock.
+     - serious if built
+     - After the lock the pair moves only in cycles in which s1 and s2
+       differ, by 1 LSB each, so c1 + c2 is fixed.
+     - Icarus testbench ``tb_lock`` with s1 = (+, +, +) and s2 = (-, +, -).
+   * - 8
+     - A plain diode pseudo-resistor cannot meet droop, leakage and the DC
+       point together, and at -40 C ngspice's gmin puts the virtual grounds
+       at a rail.
+     - serious
+     - A translinear bias sets the pseudo-resistors' gate drive, so R Cf is
+       0.3 to 1.5 ms over the corners. The reset switches and
+       pseudo-resistors sit in their own p-wells tied to the outputs.
+     - ``held.vgp_dc_v`` and ``held.vgn_dc_v`` beside ``held.bw_khz``, and
+       ``held.ota_dc_diff_mv`` with mismatch samples at every corner.
+   * - 9
+     - Phase 1 ran on stale counter values, because the DAC took its code
+       before the counters updated.
+     - minor
+     - Phase 1's code is reloaded in the clock of the update, before its S&H
+       tracks.
+     - Icarus testbench ``tb_loops`` (one counter state for each decision
+       set); ``loop.converge_cycles``.
+   * - 10
+     - The PMOS pair leaves about 90 mV across its tail at ss_cold.
+     - minor
+     - Low-threshold pair at a 0.6 V common mode.
+     - ``held.tail_margin_mv`` at ss_cold.
+   * - 11
+     - The plan's CI runs would take 45 minutes.
+     - minor
+     - Track bench of 32 cycles; loop bench under 8 minutes a run.
+     - CI wall time, recorded in ``doc/runs/ci_time.rst``.
+   * - 12
+     - The output pins carry the chopped signal before it settles, so the
+       mean over a phase is near 60 % of the settled value, while the
+       benches averaged only the end of each phase.
+     - serious
+     - The demodulator drives OUTP and OUTN through a track-and-hold that
+       follows the amplifier from clock 10 to mid-clock 15 of every phase.
+       Phase values are the mean of the output over the whole waveform.
+     - ``loop`` and ``track`` figures, whose phase windows cover the
+       whole record.
+   * - 13
+     - With one step register for loops 1 and 2, offsets of (+1, -1, 0, 0) mV
+       collapse the step while c1 is near 19 of 40, and the lock then
+       freezes an error of about 8 LSB along c.
+     - serious
+     - Loops 1 and 2 keep separate steps until both reach 1 LSB, and lock
+       four cycles later.
+     - ``split`` bench (loop bench with offsets of (+1, -1, 0, 0) mV);
+       Icarus testbench ``tb_loops``.
+   * - 14
+     - A DC difference between the OTA outputs returns through the
+       pseudo-resistors after the lock and is chopped into ripple at
+       2 f_spin that no loop removes.
+     - serious
+     - The difference is held small by the pseudo-resistors' isolated wells
+       and matched bias.
+     - ``held.ota_dc_diff_mv`` of at most 2 mV at every corner with mismatch
+       samples.

@@ -1,0 +1,100 @@
+* ota: fully differential folded cascode with a PMOS pair and CMFB by a differential-difference pair
+
+.subckt ota VDD VSS IB INP INN OUTP OUTN SENP SENN VCM PB
+
+* bias core
+* 20 uA units: NMOS 24/4 (the sinks' density), PMOS 40/2 (Vdsat near 0.15 V)
+* the NMOS references sit under cascodes like the sinks, so their ratios hold at the folding nodes
+XNB NBD IB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XNBC IB VCN NBD VSS sky130_fd_pr__nfet_01v8 L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XNP NPD IB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XNPC PB VCN NPD VSS sky130_fd_pr__nfet_01v8 L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* low threshold keeps PB near 0.8 V at ss_cold; the cascode gives the unit the tops' 0.28 V
+XPB PBD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XPBC PB VCP PBD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* sink reference from a tail replica
+* The tail sees 0.23 V (ss_cold) to 0.85 V (ff_hot) across it, so its current strays from the
+* unit's by several percent, which the CMFB would have to take up as a common-mode error. This
+* tail unit works into a copy of the pair (42 um at 20 uA is the pair's density, gate at VCM),
+* strays alike, and sets the sinks.
+XPR RT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XPRR NS VCM RT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=42 nf=2 ad=6.09 as=12.2 pd=42.6 ps=85.2
+XNS NSD NS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XNSC NS VCN NSD VSS sky130_fd_pr__nfet_01v8 L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* cascode gates
+* 10 uA through replicas at the cascodes' density (27 um against 160 um at 60 uA) and 28k, so
+* the folding nodes and the top sources keep 0.28 V at every corner
+* start-up: with no bias current VCN sits at 0 and holds every cascode off, so a long PMOS
+* always feeds VCN about 1 uA, which lifts VCN by some 20 mV once the bias runs
+XSU VCN VSS VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPN VCN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XNC VCN VCN NCS VSS sky130_fd_pr__nfet_01v8 L=2 W=27 ad=7.83 as=7.83 pd=54.6 ps=54.6
+XRN NCS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=26.5
+XNQ VCP IB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XPC VCP VCP PCS VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=27 ad=7.83 as=7.83 pd=54.6 ps=54.6
+XRP VDD PCS VSS sky130_fd_pr__res_high_po W=0.35 L=26.5
+
+* common-mode reference
+* VCM is 0.15 VDD plus 10 uA into 32k. The ss corners pair a low supply with high resistors and
+* ff the reverse, so the two terms offset each other; the outputs sit at 0.59 to 0.62 V.
+XPV VCM PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XR1 VDD VCM VSS sky130_fd_pr__res_high_po W=0.35 L=206.6
+XR2 VCM VSS VSS sky130_fd_pr__res_high_po W=0.35 L=36
+* 0.8 pF keeps supply noise on VCM below the CMFB bandwidth
+XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* tail
+* 44 units for 880 uA, of which the CMFB returns a nominal 120 uA to VSS
+XPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=880 nf=22 m=2 ad=128 as=139 pd=886 ps=967
+* 1:8 from the CMFB diode
+XNT TAIL CMR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=32 ad=9.28 as=9.28 pd=64.6 ps=64.6
+
+* input pair
+* 380 uA in W/L of 800 keeps the pair near weak inversion, 4.2 mS at 125 C for the settling;
+* L=1 triples its output resistance over L=0.5 for the DC gain
+XP1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=800 nf=40 ad=116 as=122 pd=812 ps=852
+XP2 FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=800 nf=40 ad=116 as=122 pd=812 ps=852
+
+* sinks
+* 22 units for 440 uA; 2112 um2 each keeps their flicker noise within the 10 kHz budget
+XN1 FN NS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=528 nf=22 ad=76.6 as=83.5 pd=534 ps=583
+XN2 FP NS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=528 nf=22 ad=76.6 as=83.5 pd=534 ps=583
+
+* NMOS cascodes
+* 60 uA; L=2 for an intrinsic gain near 120, W=160 for 0.1 V of Vdsat
+XN5 OUTN VCN FN VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
+XN6 OUTP VCN FP VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
+
+* top sources and cascodes
+* sources of 3 units (60 uA); cascodes sized as the NMOS ones
+XP3 TN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=120 nf=6 ad=17.4 as=20.3 pd=122 ps=142
+XP4 TP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=120 nf=6 ad=17.4 as=20.3 pd=122 ps=142
+XP5 OUTN VCP TN VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
+XP6 OUTP VCP TP VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
+
+* CMFB
+* The reference-side current of the two pairs is mirrored 1:8 into XNT, so a rising output common
+* mode takes more of the tail. That share is common mode, so the small devices add no
+* differential noise, and the CMFB poles stay far above its 10 to 16 MHz crossover.
+* tails of 15 uA (3/4 unit)
+XPT1 CT1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XPT2 CT2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* W/L of 160 at 7.5 uA for weak inversion, the most transconductance for the current
+XC1 CMX SENP CT1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=2 ad=11.6 as=23.2 pd=80.6 ps=161
+XC2 CMR VCM CT1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=2 ad=11.6 as=23.2 pd=80.6 ps=161
+XC3 CMX SENN CT2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=2 ad=11.6 as=23.2 pd=80.6 ps=161
+XC4 CMR VCM CT2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=2 ad=11.6 as=23.2 pd=80.6 ps=161
+* small diodes keep the CMR pole high; XN8 only matches the drain voltages
+XN7 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN8 CMX CMX VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wiring
+C_wire_fn FN VSS 100f
+C_wire_fp FP VSS 100f
+C_wire_on OUTN VSS 50f
+C_wire_op OUTP VSS 50f
+C_wire_tail TAIL VSS 50f
+
+.ends ota

@@ -1,0 +1,73 @@
+# tarn-spin
+
+tarn-spin is a contactless current-sense front end for a power-management chip, built on SKY130 1.8 V
+devices for a supply of 1.62 to 1.98 V and -40 to 125 C. It spins a four-contact Hall plate through
+four bias directions at 250 kHz, amplifies the plate voltage by 100 in a capacitively-coupled chopper
+amplifier, and removes the plate's offset ripple before gain with three ripple reduction loops, so
+the output needs no low-pass filter and keeps its bandwidth. The loops sense the per-phase offsets
+by sign once per spinning cycle, count up or down, and push charge into the amplifier's virtual
+grounds through a capacitor DAC.
+
+```
+ testbench: Hall plate model, CLK 16 MHz, RST_N, IREF 10 uA, VDACL/VDACH, 2 pF on each output
+
+ plate_bias --> spin_matrix ==> ccia ==================> demod (S&H copies, output T/H) ==> OUTP/OUTN
+   1 mA          A B C D        CHin  Cin 20p  VG  OTA  CHout            |
+                                              ^    Cf 200f                v
+                                              |                      comparator
+                                             dac <------ logic <---- (preamp, StrongARM)
+                                        2 x 127 x 20 fF   sequencer, three counters
+```
+
+## Blocks
+
+| Block | File | Content |
+|---|---|---|
+| plate_bias | ip/plate_bias.spice | 1:100 cascoded PMOS mirror from the 10 uA reference for the plate, bias currents for the OTA and comparator |
+| spin_matrix | ip/spin_matrix.spice | transmission-gate bias sources, NMOS sinks and sense switches for the four phases |
+| ccia | ip/ccia.spice, ip/ota.spice | input chopper, Cin of 100 units of 200 fF, Cf of one unit, folded-cascode OTA with CMFB, bias-controlled pseudo-resistors, reset switches, output chopper |
+| dac | ip/dac.spice | two arrays of 127 units of 20 fF in binary groups, bottom plates switched between VDACL and VDACH |
+| demod | ip/demod.spice | two differential S&H copies per phase, the cross-connections that form each decision, the output track-and-hold |
+| comparator | ip/comparator.spice | PMOS preamp, StrongARM latch, SR latch |
+| logic | rtl/*.sv | sequencer, three counters with the 8, 4, 2, 1 LSB gear shift and the start-up lock, per-phase DAC code |
+| top level | ip/tarn_spin.spice | the six blocks and the logic, which runs in Icarus through ngspice's d_cosim |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the machine:
+
+- `signoff`, the sign-off command of the workplace. It runs the project's testbenches at the
+  corners of the specification and holds every figure to its limit. Its last line is the verdict,
+  and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+  `signoff/pending`.
+- ngspice 45 with the XSPICE code models and Icarus Verilog 13 (`iverilog`, `vvp`, and the
+  `ivlng` library that d_cosim loads).
+- The SKY130 PDK under `$PDK_ROOT` (sky130A, its `libs.tech/combined` models).
+- Python 3 with numpy, scipy and pytest, which `make` installs into `build/venv`.
+
+## Use
+
+```
+make typical    # builds the logic, runs the whole circuit at the typical corner and prints its figures
+make test       # builds everything and runs the tests
+```
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does
+(`.ci/run`). The longer design-review cases are `make release-phases`, `make skew` and
+`make field40`; their recorded results are in `doc/runs/`.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| ip/ | one SPICE subcircuit a file, and the top level |
+| rtl/ | the SystemVerilog logic |
+| benches/ | ngspice testbenches, the plate model, and the scripts that turn waveforms into figures |
+| model/ | the ripple extractor and the phase-record measurement |
+| tests/ | pytest tests, Icarus testbenches (tests/rtl), inputs written here (tests/cases) |
+| signoff/ | the configuration, the locked limits and `signoff/pending` |
+| doc/ | the design review, notes on design failures, recorded runs |
