@@ -48,8 +48,8 @@ XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * tail
 * 44 units for 880 uA, of which the CMFB returns a nominal 120 uA to VSS
 XPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=880 nf=22 m=2 ad=128 as=139 pd=886 ps=967
-* 1:8 from the CMFB diode
-XNT TAIL CMR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=32 ad=9.28 as=9.28 pd=64.6 ps=64.6
+* 1:8 from the CMFB diode in two parts, 9/32 here and a lagged 23/32 in XNL (see CMFB lag)
+XNT TAIL CMR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=9 ad=2.61 as=2.61 pd=18.6 ps=18.6
 
 * input pair
 * 380 uA in W/L of 800 keeps the pair near weak inversion, 4.2 mS at 125 C for the settling;
@@ -75,9 +75,9 @@ XP5 OUTN VCP TN VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=29 pd=
 XP6 OUTP VCP TP VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
 
 * CMFB
-* The reference-side current of the two pairs is mirrored 1:8 into XNT, so a rising output common
-* mode takes more of the tail. That share is common mode, so the small devices add no
-* differential noise, and the CMFB poles stay far above its 10 to 16 MHz crossover.
+* The reference-side current of the two pairs is mirrored 1:8 into XNT and XNL, so a rising
+* output common mode takes more of the tail. That share is common mode, so the small devices
+* add no differential noise.
 * tails of 15 uA (3/4 unit)
 XPT1 CT1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XPT2 CT2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.6 ps=60.6
@@ -89,6 +89,16 @@ XC4 CMR VCM CT2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=2 ad=11.6 as=23.2 
 * small diodes keep the CMR pole high; XN8 only matches the drain voltages
 XN7 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN8 CMX CMX VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CMFB lag
+* From clock 0 to clock 8 the demodulator is off the outputs, which then carry under 1 pF, and
+* the full 1:8 would cross over at 50 to 70 MHz, where the folding-node and CMR poles leave 7 to
+* 24 deg. XNL takes its gate through 300k and 1.8 pF, so above 1 MHz only the 9/32 in XNT acts
+* and the loop crosses at 16 to 26 MHz light and 3 to 5 MHz loaded. At DC the whole 1:8 still
+* acts. Cutting the whole ratio instead would triple the output common-mode spread from mismatch.
+XNL TAIL CMLAG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=23 ad=6.67 as=6.67 pd=46.6 ps=46.6
+XRL CMR CMLAG VSS sky130_fd_pr__res_high_po W=0.35 L=300
+XCL CMLAG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * estimated wiring
 C_wire_fn FN VSS 100f
