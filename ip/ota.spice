@@ -1,4 +1,4 @@
-* ota: fully differential folded cascode with a PMOS pair and CMFB by a differential-difference pair
+* ota: fully differential folded cascode with a PMOS pair, boosted NMOS cascodes and CMFB by a differential-difference pair
 
 .subckt ota VDD VSS IB INP INN OUTP OUTN SENP SENN VCM PB
 
@@ -24,17 +24,19 @@ XNS NSD NS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.6 ps=4
 XNSC NS VCN NSD VSS sky130_fd_pr__nfet_01v8 L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * cascode gates
-* 10 uA through replicas at the cascodes' density (27 um against 160 um at 60 uA) and 28k, so
-* the folding nodes and the top sources keep 0.28 V at every corner
-* start-up: with no bias current VCN sits at 0 and holds every cascode off, so a long PMOS
+* 10 uA through a replica and a resistor on each side. XRN sets NCS, which the boost copies onto
+* the folding nodes. At 0.23 to 0.27 V they keep the NMOS cascodes saturated with the outputs
+* 0.2 V below their common mode at ss_cold. XRP gives the top sources 0.45 to 0.54 V, where they
+* keep an intrinsic gain of 67 or more (it fell to 8 at 0.27 V at ff_hot).
+* start-up: with no bias current VCN sits at 0 and holds the bias cascodes off, so a long PMOS
 * always feeds VCN about 1 uA, which lifts VCN by some 20 mV once the bias runs
 XSU VCN VSS VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPN VCN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XNC VCN VCN NCS VSS sky130_fd_pr__nfet_01v8 L=2 W=27 ad=7.83 as=7.83 pd=54.6 ps=54.6
-XRN NCS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=26.5
+XRN NCS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=18.5
 XNQ VCP IB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XPC VCP VCP PCS VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=27 ad=7.83 as=7.83 pd=54.6 ps=54.6
-XRP VDD PCS VSS sky130_fd_pr__res_high_po W=0.35 L=26.5
+XRP VDD PCS VSS sky130_fd_pr__res_high_po W=0.35 L=45
 
 * common-mode reference
 * VCM is 0.15 VDD plus 10 uA into 32k. The ss corners pair a low supply with high resistors and
@@ -63,12 +65,31 @@ XN1 FN NS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=528 nf=22 ad=76.6 as=83.5 pd=534
 XN2 FP NS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=528 nf=22 ad=76.6 as=83.5 pd=534 ps=583
 
 * NMOS cascodes
-* 60 uA; L=2 for an intrinsic gain near 120, W=160 for 0.1 V of Vdsat
-XN5 OUTN VCN FN VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
-XN6 OUTP VCN FP VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203
+* 60 uA, Vdsat near 0.1 V. The boost supplies the gain, so L=1 is enough, and the 0.5 pF gate
+* keeps the boost loop fast.
+XN5 OUTN BOOSTN FN VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=5 ad=17.4 as=17.4 pd=122 ps=122
+XN6 OUTP BOOSTP FP VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=5 ad=17.4 as=17.4 pd=122 ps=122
+
+* cascode boost
+* The folding nodes see the pair and the sinks, about 160 uS, so an NMOS cascode alone leaves the
+* OTA near 70 dB. A three-input PMOS pair compares FN and FP with NCS and drives the cascode gates,
+* which lifts the gain to 95 dB or more. Each boost amplifier must invert, so its input is a PMOS
+* gate on the folding node. A common-gate NMOS there would close a positive loop and can latch
+* with the folding nodes at VSS. XBR holds the common mode of both folding nodes.
+* 15 uA from 3/4 of a unit, 5 uA in each input
+XBT BTAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* Regular threshold puts BTAIL 0.24 V or more above the cascode gates at every corner. W/L of 80
+* keeps the inputs in weak inversion, for the most gain for the current.
+XBR VSS NCS BTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XBN BOOSTN FN BTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XBP BOOSTP FP BTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+* loads of 1/4 unit, L=4 so the inputs' gds sets a gain of 60 to 100
+XBLN BOOSTN IB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=6 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XBLP BOOSTP IB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=6 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * top sources and cascodes
-* sources of 3 units (60 uA); cascodes sized as the NMOS ones
+* sources of 3 units (60 uA). The PMOS side is not boosted, so its cascodes keep L=2 for an
+* intrinsic gain near 150.
 XP3 TN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=120 nf=6 ad=17.4 as=20.3 pd=122 ps=142
 XP4 TP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=120 nf=6 ad=17.4 as=20.3 pd=122 ps=142
 XP5 OUTN VCP TN VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=29 pd=162 ps=203

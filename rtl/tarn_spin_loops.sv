@@ -3,8 +3,9 @@
 // Three ripple reduction loops with gear shift and start-up lock.
 // Each counter moves by its own step, which starts at 8 LSB and halves at every
 // reversal of its own decision down to 1 LSB. Loops 1 and 2 count on their own until
-// both steps are at 1 LSB and four more updates have passed. After that their sum is
-// frozen and they move by 1 LSB in opposite directions, only when s1 and s2 differ.
+// both steps are at 1 LSB, four more updates have passed and s1 and s2 differ, so the
+// two counters straddle their targets. After that their sum is frozen and they move
+// by 1 LSB in opposite directions, only when s1 and s2 differ.
 module tarn_spin_loops (
     input  logic              clk,
     input  logic              reset_n,
@@ -78,8 +79,11 @@ module tarn_spin_loops (
                 c1_next = advance(c1, s1, shift1_next);
                 c2_next = advance(c2, s2, shift2_next);
                 if (shift1 == FINE && shift2 == FINE) begin
-                    settle_next = settle + 3'd1;
-                    locked_next = settle_next == SETTLE_UPDATES;
+                    // A lock while both sit on one side of their targets froze a
+                    // common error of up to 2 LSB, so it waits for opposite decisions.
+                    if (settle != SETTLE_UPDATES)
+                        settle_next = settle + 3'd1;
+                    locked_next = settle_next == SETTLE_UPDATES && differ;
                 end
             end else if (differ && room) begin
                 c1_next = advance(c1, s1, FINE);

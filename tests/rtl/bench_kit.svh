@@ -159,8 +159,9 @@ function automatic void ref_update(input bit d1, input bit d2, input bit d3);
         ref_count[0] = clamp(ref_count[0] + (d[0] ? step[0] : -step[0]), 127);
         ref_count[1] = clamp(ref_count[1] + (d[1] ? step[1] : -step[1]), 127);
         if (fine) begin
-            ref_settle++;
-            if (ref_settle == 4)
+            if (ref_settle < 4)
+                ref_settle++;
+            if (ref_settle == 4 && d[0] != d[1])
                 ref_locked = 1'b1;
         end
     end else if (d[0] != d[1]) begin
