@@ -4,13 +4,13 @@ demod and comparator decisions from held phase values
 .include ../ip/comparator.spice
 
 * The amplifier is stood in for by a Thevenin source of 33 kohm and its 0.3 pF output node.
-* 33 kohm is its closed-loop output resistance 1/(beta gm), so the load switched in at clock 10
-* settles with the amplifier's own time constant, about 120 ns.
+* 33 kohm is its closed-loop output resistance 1/(beta gm), so the copies switched in at clock 8
+* and the pins at clock 12 settle with the amplifier's own time constant, about 120 ns.
 * Phase values V_k = F + V_os3 + V_os1, F + V_os3 - V_os1, F - V_os3 + V_os2, F - V_os3 - V_os2
 * (mV, differential at the amplifier output, 2.5 mV = 1 LSB). Each case runs a settling cycle and
-* three counted cycles. The settling cycle is there because the pins and copies rejoin the amplifier only at
-* clock 10, so about 5% of the previous phase is still on them at the hold, and a 300 mV field step
-* between cases would swamp a one-LSB difference for one cycle.
+* three counted cycles. The settling cycle is there because a 300 mV field step between cases
+* leaves part of the previous phase on the copies at the hold, which would swamp a one-LSB
+* difference for one cycle.
 *   case                                           F  V_os1  V_os2  V_os3    CM  s1 s2 s3
 *   V_os3 of one LSB against V_os1 = -30 uV       100     -3    -20    2.5  0.60   -  -  +
 *   the same, mirrored                           -100      3     20   -2.5  0.60   +  +  -
@@ -170,11 +170,11 @@ Campp ampp 0 0.3p
 Campn ampn 0 0.3p
 
 * controls, 0.1 ns edges, one spinning cycle of 4 us repeated
-Vtrack0 track0 0 PULSE(0 {vdd} {(0*16+10)*t} 0.1n 0.1n {5.5*t-0.1n} {64*t})
-Vtrack1 track1 0 PULSE(0 {vdd} {(1*16+10)*t} 0.1n 0.1n {5.5*t-0.1n} {64*t})
-Vtrack2 track2 0 PULSE(0 {vdd} {(2*16+10)*t} 0.1n 0.1n {5.5*t-0.1n} {64*t})
-Vtrack3 track3 0 PULSE(0 {vdd} {(3*16+10)*t} 0.1n 0.1n {5.5*t-0.1n} {64*t})
-Votrack otrack 0 PULSE(0 {vdd} {10*t} 0.1n 0.1n {5.5*t-0.1n} {16*t})
+Vtrack0 track0 0 PULSE(0 {vdd} {(0*16+8)*t} 0.1n 0.1n {7.5*t-0.1n} {64*t})
+Vtrack1 track1 0 PULSE(0 {vdd} {(1*16+8)*t} 0.1n 0.1n {7.5*t-0.1n} {64*t})
+Vtrack2 track2 0 PULSE(0 {vdd} {(2*16+8)*t} 0.1n 0.1n {7.5*t-0.1n} {64*t})
+Vtrack3 track3 0 PULSE(0 {vdd} {(3*16+8)*t} 0.1n 0.1n {7.5*t-0.1n} {64*t})
+Votrack otrack 0 PULSE(0 {vdd} {12*t} 0.1n 0.1n {3.5*t-0.1n} {16*t})
 Vshare0 share0 0 PULSE(0 {vdd} {34*t} 0.1n 0.1n {2*t-0.1n} {64*t})
 Vshare1 share1 0 PULSE(0 {vdd} {2*t} 0.1n 0.1n {2*t-0.1n} {64*t})
 Vshare2 share2 0 PULSE(0 {vdd} {5*t} 0.1n 0.1n {2*t-0.1n} {64*t})
@@ -251,7 +251,7 @@ while k lt 96
   let th = k*16*62.5n + 15.5*62.5n
   let tb = th - 0.5n
   let ta = th + 5n
-  let te = th + 10.5*62.5n - 1n
+  let te = th + 12.5*62.5n - 1n
   let vb = -1
   let va = -1
   let ve = -1

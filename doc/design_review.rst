@@ -113,7 +113,8 @@ write their results to ``doc/runs/``.
        benches averaged only the end of each phase.
      - serious
      - The demodulator drives OUTP and OUTN through a track-and-hold that
-       follows the amplifier from clock 10 to mid-clock 15 of every phase.
+       follows the amplifier from clock 12 to mid-clock 15 of every phase,
+       after the S&H copies have rejoined it at clock 8.
        Phase values are the mean of the output over the whole waveform.
      - ``loop`` and ``track`` figures, whose phase windows cover the
        whole record.

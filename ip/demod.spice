@@ -53,7 +53,7 @@ XDshare24 sh2 share2_b VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0
 
 * sample-and-hold copies A and B of each phase
 * NMOS switches are enough. At ss, 1.62 V and -40 C a 1 um device is 2.5 kohm at 0.6 V and
-* 110 kohm at 0.85 V, the top of the range, which still settles a hold in 55 ns of the 340 ns window.
+* 110 kohm at 0.85 V, the top of the range, which still settles a hold in 55 ns of the 470 ns window.
 * With 0.5 pF holds kT/C adds under 1 uV rms (input-referred) to a decision, and against the
 * preamp input of about 1.7 pF s1 and s2 keep 0.36 of their V_os and s3 keeps 0.6.
 * phase 1
