@@ -28,6 +28,9 @@ Fix
 The schedule now lets the copies rejoin the amplifier at clock 8 and the pins only at clock 12.
 Between clock 8 and clock 12 the amplifier recharges the copies while the pins still hold, so
 the pins meet an amplifier that has already settled, and the copies have 7.5 clocks instead of
-5.5. The decide testbench keeps its settling cycle for each case. The track testbench at the
+5.5. The pins still carry about 6% of the difference between the previous phase and this one at
+the hold, because they get only 3.5 clocks. Once the loops have converged that difference is the
+residual ripple, so it costs little, and the decide testbench, whose phases differ by up to
+0.4 V, reports it as hold_error_pct. The decide testbench keeps its settling cycle for each case. The track testbench at the
 typical corner went from a gain of 93.4 to 96.6 V/V with this change (``signoff sim
 signoff/tarn_spin.toml track --corner tt``, before and after).
