@@ -80,8 +80,8 @@ the charge that Cin kept along c when reset was released. The two counters then 
 targets, so the frozen level is within 1 LSB. From then on the pair moves only in cycles in which
 s1 and s2 differ. Loop 3 counts
 in every cycle. In the loop testbench (offsets of +1.0, -0.5, +0.3 and -0.8 mV) the counters
-settle at c1 = 28 or 29, c2 = 20 or 21 and c3 = 10 or 11 by cycle 9
-(``make release-phases``, release in phase 2).
+settle by cycle 8 or 9 near c1 = 30, c2 = 21 and c3 = 10 (``make release-phases``, recorded in
+"Amplifier reset released in each phase").
 
 Reset
 -----

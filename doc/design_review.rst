@@ -36,8 +36,10 @@ write their results to ``doc/runs/``.
      - A weak-inversion pair on a fixed current loses gm at 125 C, so the
        output settles to only 93 to 96 % within a phase and the gain misses.
      - serious
-     - The pair carries 380 uA at W/L 800 for 4.2 mS at 125 C. The settling
-       time constant is 146 ns at ss 125 C with the real load.
+     - The pair carries 380 uA at W/L 800 for 4.2 mS at 125 C, so the
+       settling time constant is 144 ns at ss 125 C with the real load, and
+       gain-boosted NMOS cascodes give the OTA 95 dB or more, so the finite
+       gain costs under 0.5 %.
      - ``track.gain`` at ss_hot and ff_hot.
    * - 3
      - The comparator's large preamp gate shares charge with the hold

@@ -34,7 +34,35 @@ grounds through a capacitor DAC.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/tarn_spin.toml` as CI ran it on 2026-12-20, on
+the design of this commit. Every block is simulated from its SPICE netlist with estimated wire
+loads; no layout is drawn yet. Rows with mismatch ran three fixed-seed samples at each corner
+(tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 125 C, ff 1.98 V 125 C). The worst value over corners
+and samples is given, and "tt" marks rows that the specification sets at the typical corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Ripple at f_spin, input-referred, cycles 41 to 48 | at most 100 uV | 44.6 uV | tt, sample 3 |
+| Ripple at 2 f_spin, input-referred, cycles 41 to 48 | at most 100 uV | 33.7 uV | ss_hot, sample 3 |
+| DC offset, zero field, input-referred | at most 50 uV | 0.25 uV | ff_hot, sample 3 |
+| Convergence from power-up | at most 40 cycles | 10 cycles | ff_hot, sample 3 |
+| Ripple with a 10 mT field, larger line | at most 100 uV | 15.3 uV | ss_cold |
+| Gain | 94 to 106 V/V | 99.23 to 99.57 V/V | ss_hot to ff_hot |
+| Supply current, plate included (tt) | at most 3.2 mA | 2.25 mA | tt |
+| Bandwidth, choppers held | at least 40 kHz | 1096 kHz | ss_hot |
+| Input-referred noise at 10 kHz, .noise estimate (tt) | at most 30 nV/rtHz | 17.2 nV/rtHz | tt |
+| Phase margin, differential loop | at least 60 deg | 94.1 deg | ff_hot |
+| Phase margin, common-mode loop | at least 45 deg | 61.8 deg | ff_hot |
+| Plate current | 0.95 to 1.05 mA | 0.992 to 1.011 mA | ss_cold to ff_hot |
+| Start-up settling | at most 20 us | 13.1 us | ss_cold |
+
+The stretch rows gave 44.6 uV at f_spin (missed, one of three samples; the others 12.8 and
+17.0 uV), 22.5 uV at 2 f_spin and 1448 kHz of bandwidth at the typical corner. The project's own
+rows (decisions from held values, the OTA output difference, the tail margin, the phase-edge
+excursions and the split start-up case) are in `signoff/tarn_spin.toml`; the design review in
+`doc/design_review.rst` says which finding each one covers. The model, the logic's own bench
+and flow, the ccia layout, the planted faults and the datasheet are not built yet, and
+`signoff/pending` lists them with every row that they leave open.
 
 ## Tools
 
