@@ -102,12 +102,18 @@ def test_track_refuses_a_missing_column(tmp_path):
         post.track(tmp_path)
 
 
-def test_startup_settling(tmp_path):
-    time = np.arange(0.0, 40e-6, STEP)
+def track_pulses(time, cycles):
+    """Phase 1's track pulse of each cycle, clock 8 to mid-clock 15."""
     track = np.zeros_like(time)
-    for cycle in range(9):
+    for cycle in range(cycles):
         hold = START + cycle * CYCLE + 15.5 * CLOCK
         track[(time >= hold - 7.5 * CLOCK) & (time < hold)] = 1.8
+    return track
+
+
+def test_startup_settling(tmp_path):
+    time = np.arange(0.0, 40e-6, STEP)
+    track = track_pulses(time, 9)
     # the common mode reaches its band only at 15 us, the plate current at 5 us
     plate = np.where(time < 5e-6, 0.5e-3, 1e-3)
     common = np.where(time < 15e-6, 0.3, 0.6)
@@ -131,10 +137,7 @@ def test_startup_settling(tmp_path):
 
 def test_edge_peaks(tmp_path):
     time = np.arange(0.0, 25e-6, STEP)
-    track = np.zeros_like(time)
-    for cycle in range(5):
-        hold = START + cycle * CYCLE + 15.5 * CLOCK
-        track[(time >= hold - 7.5 * CLOCK) & (time < hold)] = 1.8
+    track = track_pulses(time, 5)
     ota = np.full_like(time, 0.05)
     fifth = START + 4 * CYCLE
     ota[(time > fifth + PHASE + 10e-9) & (time < fifth + PHASE + 30e-9)] = 0.2
