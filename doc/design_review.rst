@@ -8,8 +8,9 @@ run that covers it. A second reading of the plan raised three more cases,
 which follow the first eleven.
 
 Rows named ``bench.figure`` are figures of ``signoff run`` on
-``signoff/tarn_spin.toml``. The make targets run longer cases outside CI and
-write their results to ``doc/runs/``.
+``signoff/tarn_spin.toml``, and the values quoted come from the CI run recorded in
+``doc/runs/ci_time.rst``. The make targets run longer cases outside CI and write
+their results to ``doc/runs/``.
 
 .. list-table::
    :header-rows: 1
@@ -36,10 +37,10 @@ write their results to ``doc/runs/``.
      - A weak-inversion pair on a fixed current loses gm at 125 C, so the
        output settles to only 93 to 96 % within a phase and the gain misses.
      - serious
-     - The pair carries 380 uA at W/L 800 for 4.2 mS at 125 C, so the
-       settling time constant is 144 ns at ss 125 C with the real load, and
-       gain-boosted NMOS cascodes give the OTA 95 dB or more, so the finite
-       gain costs under 0.5 %.
+     - The pair carries 380 uA at W/L 800, sized for its gm at 125 C with
+       the real load, and gain-boosted NMOS cascodes take the finite-gain
+       error out of the budget. ``track.gain`` is 99.2 to 99.6 V/V over the
+       four corners.
      - ``track.gain`` at ss_hot and ff_hot.
    * - 3
      - The comparator's large preamp gate shares charge with the hold
@@ -86,9 +87,10 @@ write their results to ``doc/runs/``.
        point together, and at -40 C ngspice's gmin puts the virtual grounds
        at a rail.
      - serious
-     - A translinear bias sets the pseudo-resistors' gate drive, so R Cf is
-       0.3 to 1.5 ms over the corners. The reset switches and
+     - A translinear bias sets the pseudo-resistors' gate drive, so the
+       threshold drops out of their current, and the reset switches and
        pseudo-resistors sit in their own p-wells tied to the outputs.
+       ``held.ota_dc_diff_mv`` is 0.63 to 0.88 mV.
      - ``held.vgp_dc_v`` and ``held.vgn_dc_v`` beside ``held.bw_khz``, and
        ``held.ota_dc_diff_mv`` with mismatch samples at every corner.
    * - 9

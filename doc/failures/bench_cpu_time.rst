@@ -18,3 +18,8 @@ The clock pin has no capacitance of its own in the testbenches (the bridge draws
 edges are 2 ns, transients use KLU and a maximum step of 10 ns, and the DAC's sign select moved
 to one switch pair for each array (24 fewer transistors). The loop testbench now takes about
 7 minutes a run on a loaded machine.
+
+Runs
+----
+
+The 100 s for 20 us is a plain ngspice run of the track deck that signoff wrote, cut to 20 us. The times after the fix are those of the CI run recorded in "CI time".

@@ -21,3 +21,8 @@ common mode, so it adds no differential noise), and the sinks take their referen
 unit that works into a copy of the pair, so the sinks follow the tail's error instead of
 fighting it. The remaining offset of about 15 mV is nearly the same at every corner and is
 absorbed in the VCM divider. The held testbench now shows 0.59 to 0.62 V at the four corners.
+
+Runs
+----
+
+The common-mode figures are the virtual grounds' DC that ``signoff sim signoff/tarn_spin.toml held --corner C`` prints at the four corners, on the netlist of that time.

@@ -22,3 +22,8 @@ every corner. The gain is now 69 to 74 dB over the corners, which leaves a close
 95.6 (ff_hot) to 97.9 (ss_cold) V/V in the held testbench. That meets the gain row but not
 the 80 dB of the budget; the remaining lever is the sinks' output resistance (L=8 gains
 about 1.5 dB at four times the area).
+
+Runs
+----
+
+The gains are gain_10k of ``signoff sim signoff/tarn_spin.toml held --corner C`` on the netlist of that time. The open-loop gains come from an AC run of the OTA alone in a scratch deck that the project does not keep.

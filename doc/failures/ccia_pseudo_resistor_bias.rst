@@ -19,3 +19,8 @@ The pseudo-resistors are now NMOS devices in isolated p-wells tied to the OTA ou
 their gate set by a weak-inversion translinear loop (three devices and three bias currents).
 The threshold terms cancel, so the current is set by the bias currents alone. R Cf is now
 0.33 ms (ff_hot) to 1.5 ms (ss_cold).
+
+Runs
+----
+
+The resistances come from an operating point of the pseudo-resistor and its bias alone, at the four corners, in a scratch deck that the project does not keep.

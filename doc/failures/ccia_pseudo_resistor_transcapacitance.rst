@@ -19,3 +19,8 @@ Fix
 The pseudo-resistors are now 0.42 x 1 um, which brings the term under 1 fF, and the bias loop
 was re-ratioed for a higher resistance. The passband gain is now below 100 by the expected
 finite-gain error, and the high-pass corner is 100 to 480 Hz.
+
+Runs
+----
+
+The gain of 100.5 is gain_10k of the held testbench at tt on the netlist of that time. The admittance and capacitance come from an AC run of one pseudo-resistor in a scratch deck that the project does not keep.

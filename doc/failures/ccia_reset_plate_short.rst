@@ -16,3 +16,8 @@ Fix
 The short is now 40 um (15 to 30 ohm), which leaves 2 to 3% of the field on Cin. A transient
 in reset with a field step at the input shows the reset loop settling within 1 us, and the
 step after release is 95 mV.
+
+Runs
+----
+
+The steps come from a transient of the ccia with a field step, in reset and after its release, at tt, in a scratch deck that the project does not keep.

@@ -21,3 +21,8 @@ Fix
 Each StrongARM output now drives one inverter, and the inverters set and reset an SR latch of NOR
 gates. Both inverters sit in the same state during reset, so the load no longer depends on the last
 decision. The same ramp now flips within one ramp step (6 uV) of zero in both directions.
+
+Runs
+----
+
+The thresholds come from a slow differential ramp through the comparator alone at tt, in a scratch deck that the project does not keep.

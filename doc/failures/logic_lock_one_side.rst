@@ -20,3 +20,8 @@ The lock also waits for a cycle in which s1 and s2 differ. The counters then str
 targets and the frozen level is within 1 LSB. The logic's reference model and the lock case
 table (tests/cases/lock_decisions.txt) follow the new rule, and the loops keep counting on their
 own while the lock waits.
+
+Runs
+----
+
+The 44.6 uV is sample 3 of the loop testbench at tt in ``signoff run``, which the new rule did not change (the CI run recorded in "CI time" gives the same figure). The cause of that sample's frozen error is not settled yet.

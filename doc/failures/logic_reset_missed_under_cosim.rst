@@ -27,3 +27,8 @@ the logic whose rst_n starts low without an event, as under d_cosim, and checks 
 its outputs sit at their reset levels from 1 ps on. With the fix, the same deck shows
 the reset levels from the first d_cosim output event (its delay parameter, 1 ns by
 default).
+
+Runs
+----
+
+The missed reset was seen in a short ngspice deck of the compiled logic through d_cosim, without the PDK, which the project does not keep. The reset testbench in tests/rtl covers the fix under make test.

@@ -55,3 +55,8 @@ steps of 0.4 V (plus and minus 0.2 V) the error at the hold instant is the same 
 lag, 0.1 to 0.3%. Above about plus and minus 0.3 V the low output drops the NMOS cascodes out of
 saturation with or without the lag. The lag then adds a slow common-mode swing, which at ss_cold
 with plus and minus 0.37 V raised the error at the hold instant from 3% to 7%.
+
+Runs
+----
+
+Margins and held figures are those of ``signoff sim signoff/tarn_spin.toml stability --corner C`` and ``held --corner C`` on the netlist of that time. The time constant, the start-up times and the step errors come from a DAC-step transient, a supply ramp and alternating output steps of the ccia in scratch decks that the project does not keep.

@@ -71,3 +71,8 @@ Note that each CMFB pair is fully steered once its output is 0.2 V from VCM, so 
 common-mode control for a while. A DAC step to plus and minus 0.2 V at ss_cold pulls the output
 common mode down to 0.50 V for about 1 us, and the low output then leaves the NMOS cascodes'
 range although the static swing holds. The earlier cascodes lost more on the same step.
+
+Runs
+----
+
+The gains, margins and held figures are those of ``signoff sim signoff/tarn_spin.toml stability``, ``held --samples 3`` and ``track --corner ff_hot`` on this netlist, and the CI run recorded in "CI time" gives the same track and held figures. The boost loop's margins, the time constant, the start-up times and the step behaviour come from scratch decks that the project does not keep.

@@ -20,3 +20,8 @@ A long PMOS always feeds about 1 uA into VCN, which starts the loop and lifts VC
 once the bias runs. A supply ramp of 1 us now has the OTA running within 3 us at the four
 corners, well inside the two reset cycles that the logic holds after rst_n. The startup
 testbench covers it at every corner.
+
+Runs
+----
+
+The 1.13 mA is supply_ma of ``signoff sim signoff/tarn_spin.toml track --corner tt`` on the netlist of that time. The start-up times come from a supply ramp of the plate bias and the ccia alone at the four corners, in a scratch deck that the project does not keep.

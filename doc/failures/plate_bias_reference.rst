@@ -21,3 +21,8 @@ The reference is a plain diode of L = 4 um, so its ratio error from the drain vo
 small, and the branch that sets PC is fed straight from the IREF mirror. PC sits low enough
 that the output mirror's drain lands near the diode's own voltage. The plate current is
 0.99 to 1.01 mA at the four corners with 0.5 V of compliance at 1.62 V.
+
+Runs
+----
+
+The currents come from a DC sweep of the output voltage of plate_bias alone at the four corners and at ff, -40 C, in a scratch deck that the project does not keep. The startup testbench gives 0.992 to 1.011 mA through the plate model in the CI run recorded in "CI time".
