@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
 // Sequencer, decision capture and DAC code of the tarn-spin front end.
-// A spinning cycle is 64 clocks in four phases of 16, and the three loops update once a
-// cycle in phase 1, just before phase 1's sample and hold tracks. Every control comes from
-// registers through a single gate whose inputs never move together, so the switch drivers
-// see no glitch. The events inside a clock come from falling-edge registers.
+// A spinning cycle is 64 clocks in four phases of 16. The comparator decides once or twice in
+// phase 1 on the copies held in the previous cycle and once in phase 2 on a window that includes
+// phase 1's new value, and the loops update after each group. Every control comes from registers
+// through a single gate whose inputs never move together, so the switch drivers see no glitch.
 module tarn_spin_logic #(
     parameter int RESET_CYCLES  = 2,
     parameter int RELEASE_PHASE = 1
@@ -23,8 +23,9 @@ module tarn_spin_logic #(
     output logic [3:0] track,
     output logic       otrack,
     output logic       pre,
-    output logic [2:0] share,
-    output logic       latch
+    output logic [5:0] share,
+    output logic       latch,
+    output logic       swap
 );
 
     localparam int CYCLE_WIDTH = $clog2(RESET_CYCLES + 2);
@@ -32,10 +33,16 @@ module tarn_spin_logic #(
     localparam logic [1:0] RELEASE_INDEX = 2'(RELEASE_PHASE - 1);
 
     // Slots as {phase index, clock}
-    localparam logic [5:0] S2_SAMPLE = {2'd0, 4'd3};
-    localparam logic [5:0] S3_SAMPLE = {2'd0, 4'd6};
-    localparam logic [5:0] UPDATE    = {2'd0, 4'd7};
-    localparam logic [5:0] S1_SAMPLE = {2'd2, 4'd3};
+    localparam logic [5:0] FIRST_SAMPLE  = {2'd0, 4'd3};
+    localparam logic [5:0] SECOND_SAMPLE = {2'd0, 4'd6};
+    localparam logic [5:0] UPDATE_PAIR   = {2'd0, 4'd7};
+    localparam logic [5:0] THIRD_SAMPLE  = {2'd1, 4'd3};
+    localparam logic [5:0] UPDATE_QUAD   = {2'd1, 4'd15};
+
+    // Plans of a cycle
+    localparam logic [1:0] PAIRS      = 2'd0;
+    localparam logic [1:0] DIFFERENCE = 2'd1;
+    localparam logic [1:0] COMMON     = 2'd2;
 
     // Contacts A to D on bits 0 to 3
     localparam logic [3:0] TOP_PHASE1 = 4'b0001;
@@ -90,21 +97,24 @@ module tarn_spin_logic #(
 
     // Loops and code
     logic              live, loops_on;
-    logic              s1, s2, s3;
+    logic              first, second, third;
+    logic [1:0]        plan;
     logic signed [7:0] c1_next, c2_next, c3_next;
     logic              code_sign;
     logic [6:0]        code_mag;
 
     tarn_spin_loops loops (
-        .clk     (clk),
-        .reset_n (run_n),
-        .update  (loops_on && slot == UPDATE),
-        .s1      (s1),
-        .s2      (s2),
-        .s3      (s3),
-        .c1_next (c1_next),
-        .c2_next (c2_next),
-        .c3_next (c3_next)
+        .clk         (clk),
+        .reset_n     (run_n),
+        .update_pair (loops_on && slot == UPDATE_PAIR),
+        .update_quad (loops_on && slot == UPDATE_QUAD),
+        .first       (first),
+        .second      (second),
+        .third       (third),
+        .plan        (plan),
+        .c1_next     (c1_next),
+        .c2_next     (c2_next),
+        .c3_next     (c3_next)
     );
 
     // The code is taken from the coming counter state, so phase 1 reloads at the update edge
@@ -119,9 +129,14 @@ module tarn_spin_logic #(
 
     // Rising-edge registers
     logic [3:0] top_new, bot_new, sense_q, track_on;
-    logic [2:0] share_q;
+    logic [5:0] share_q;
     logic [6:0] mag_q;
-    logic       chop_q, sign_q, otrack_on, pre_q, latch_q;
+    logic       chop_q, sign_q, otrack_on, pre_q, latch_q, swap_q, swap_cycle;
+    logic       phase1, phase2, pairs;
+
+    assign phase1 = phase_next == 2'd0;
+    assign phase2 = phase_next == 2'd1;
+    assign pairs  = plan == PAIRS;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -130,9 +145,9 @@ module tarn_spin_logic #(
             rst_q     <= 1'b1;
             live      <= 1'b0;
             loops_on  <= 1'b0;
-            s1        <= 1'b0;
-            s2        <= 1'b0;
-            s3        <= 1'b0;
+            first     <= 1'b0;
+            second    <= 1'b0;
+            third     <= 1'b0;
             top_new   <= TOP_PHASE1;
             bot_new   <= BOT_PHASE1;
             sense_q   <= 4'b0000;
@@ -142,8 +157,10 @@ module tarn_spin_logic #(
             track_on  <= 4'b0000;
             otrack_on <= 1'b0;
             pre_q     <= 1'b0;
-            share_q   <= 3'b000;
+            share_q   <= 6'b000000;
             latch_q   <= 1'b0;
+            swap_q    <= 1'b0;
+            swap_cycle <= 1'b0;
         end else begin
             slot   <= slot_next;
             cycles <= cycles_next;
@@ -151,21 +168,26 @@ module tarn_spin_logic #(
 
             // A cycle counts if the amplifier ran through all of it
             if (cycle_start) begin
-                live     <= !rst_next;
-                loops_on <= live;
+                live       <= !rst_next;
+                loops_on   <= live;
+                swap_cycle <= !swap_cycle;
             end
 
-            // Decisions at the edge that ends latch. The if/else form makes an unknown
-            // level from the comparator bridge read as 0 in simulation.
-            if (slot == S1_SAMPLE) begin
-                if (cmp) s1 <= 1'b1; else s1 <= 1'b0;
+            // Decisions at the edge that ends latch, with the comparator's swap undone. The
+            // if/else form makes an unknown level from the comparator bridge read as 0.
+            if (slot == FIRST_SAMPLE) begin
+                if (cmp) first <= !swap_q; else first <= swap_q;
             end
-            if (slot == S2_SAMPLE) begin
-                if (cmp) s2 <= 1'b1; else s2 <= 1'b0;
+            if (slot == SECOND_SAMPLE) begin
+                if (cmp) second <= !swap_q; else second <= swap_q;
             end
-            if (slot == S3_SAMPLE) begin
-                if (cmp) s3 <= 1'b1; else s3 <= 1'b0;
+            if (slot == THIRD_SAMPLE) begin
+                if (cmp) third <= !swap_q; else third <= swap_q;
             end
+
+            // Comparator polarity, turned over every second cycle in phase 3, clear of decisions
+            if (swap_cycle && phase_next == 2'd2 && clock_next == 4'd0)
+                swap_q <= !swap_q;
 
             // Bias, sense and choppers
             top_new <= contact(phase_next);
@@ -183,14 +205,16 @@ module tarn_spin_logic #(
             track_on  <= clock_next >= 4'd8 ? contact(phase_next) : 4'b0000;
             otrack_on <= clock_next >= 4'd12;
 
-            // Comparator: s2 and s3 in phase 1, s1 in phase 3
-            pre_q   <= (phase_next == 2'd0 && (clock_next == 4'd1 || clock_next == 4'd4))
-                    || (phase_next == 2'd2 && clock_next == 4'd1);
-            share_q <= {phase_next == 2'd0 && (clock_next == 4'd5 || clock_next == 4'd6),
-                        phase_next == 2'd0 && (clock_next == 4'd2 || clock_next == 4'd3),
-                        phase_next == 2'd2 && (clock_next == 4'd2 || clock_next == 4'd3)};
-            latch_q <= (phase_next == 2'd0 && (clock_next == 4'd3 || clock_next == 4'd6))
-                    || (phase_next == 2'd2 && clock_next == 4'd3);
+            // Comparator: one or two decisions on copies A in phase 1, one on copies B in phase 2
+            pre_q   <= (phase1 || phase2) && clock_next == 4'd1 || phase1 && pairs && clock_next == 4'd4;
+            share_q <= {phase2 && plan == COMMON && (clock_next == 4'd2 || clock_next == 4'd3),
+                        phase2 && plan != COMMON && (clock_next == 4'd2 || clock_next == 4'd3),
+                        phase2 && (clock_next == 4'd2 || clock_next == 4'd3),
+                        phase1 && plan == DIFFERENCE && (clock_next == 4'd2 || clock_next == 4'd3),
+                        phase1 && plan != DIFFERENCE && (clock_next == 4'd2 || clock_next == 4'd3),
+                        phase1 && (plan != PAIRS && (clock_next == 4'd2 || clock_next == 4'd3)
+                                   || pairs && (clock_next == 4'd5 || clock_next == 4'd6))};
+            latch_q <= (phase1 || phase2) && clock_next == 4'd3 || phase1 && pairs && clock_next == 4'd6;
         end
     end
 
@@ -223,7 +247,8 @@ module tarn_spin_logic #(
     assign track  = track_on & ~{4{hold}} & {4{rst_n}};
     assign otrack = otrack_on & !hold & rst_n;
     assign pre    = pre_q & rst_n;
-    assign share  = share_q & {3{rst_n}};
+    assign share  = share_q & {6{rst_n}};
     assign latch  = latch_q & rst_n;
+    assign swap   = swap_q & rst_n;
 
 endmodule

@@ -9,8 +9,8 @@ logic cmp = 1'b0;
 
 wire [3:0] top, bot, sense, track;
 wire [6:0] mag;
-wire [2:0] share;
-wire       chop, rst, sign, otrack, pre, latch;
+wire [5:0] share;
+wire       chop, rst, sign, otrack, pre, latch, swap;
 
 tarn_spin_logic #(
     .RESET_CYCLES  (RESET_CYCLES),
@@ -30,10 +30,12 @@ tarn_spin_logic #(
     .otrack (otrack),
     .pre    (pre),
     .share  (share),
-    .latch  (latch)
+    .latch  (latch),
+    .swap   (swap)
 );
 
-wire [31:0] outputs = {top, bot, sense, chop, rst, sign, mag, track, otrack, pre, share, latch};
+localparam int WIDTH = 36;
+wire [WIDTH-1:0] outputs = {top, bot, sense, chop, rst, sign, mag, track, otrack, pre, share, latch, swap};
 
 always #(PERIOD / 2) clk = ~clk;
 
@@ -111,15 +113,43 @@ task automatic reset_dut(input int clocks);
     #20 set_rst_n(1'b1);
 endtask
 
-// Reference loops
-int ref_count [3];
-int ref_step  [3];
-bit ref_last  [3];
-bit ref_primed;
-int ref_settle;
-bit ref_locked;
-bit ref_s [3];
-int updates = 0;
+// Decision kinds, as the share lines select them
+localparam int S1 = 0;
+localparam int S2 = 1;
+localparam int S3 = 2;
+localparam int DIFFERENCE = 3;
+localparam int COMMON_F = 4;
+localparam int COMMON_R = 5;
+
+// Reference loops, the rules of model/logic.py
+localparam int PLAN_PAIRS = 0;
+localparam int PLAN_DIFFERENCE = 1;
+localparam int PLAN_COMMON = 2;
+localparam int STAGE_COARSE = 0;
+localparam int STAGE_SETTLING = 1;
+localparam int STAGE_LOCKED = 2;
+
+typedef struct packed {
+    int shift;
+    bit last;
+    bit primed;
+} gear_t;
+
+int    ref_count [3];
+gear_t ref_gear1, ref_gear2, ref_gear3, ref_gear_d, ref_gear_c;
+int    ref_stage;
+bit    ref_common;
+int    ref_settled;
+int    ref_pending;
+bit    ref_toggle;
+int    ref_net_d, ref_net_3;
+bit    ref_first;
+bit    ref_locked;
+bit    ref_s [6];
+int    updates = 0;
+
+// Plan of the decisions under way, as the reference had it at the last phase-2 update
+int plan_seen = PLAN_PAIRS;
 
 function automatic int clamp(input int value, input int limit);
     if (value > limit)
@@ -129,55 +159,140 @@ function automatic int clamp(input int value, input int limit);
     return value;
 endfunction
 
+function automatic int step_of(input bit up, input int shift);
+    return up ? (8 >> shift) : -(8 >> shift);
+endfunction
+
+function automatic int shifted(input int shift, input bit reversal);
+    return reversal && shift != 3 ? shift + 1 : shift;
+endfunction
+
+// A gear after a decision: halved at a reversal of its own decision
+function automatic gear_t taken(input gear_t gear, input bit up);
+    gear.shift = shifted(gear.shift, gear.primed && up != gear.last);
+    gear.last = up;
+    gear.primed = 1'b1;
+    return gear;
+endfunction
+
+function automatic int ref_plan();
+    if (ref_stage == STAGE_SETTLING)
+        return ref_common ? PLAN_COMMON : PLAN_DIFFERENCE;
+    return PLAN_PAIRS;
+endfunction
+
 function automatic void ref_reset();
-    for (int i = 0; i < 3; i++) begin
+    for (int i = 0; i < 3; i++)
         ref_count[i] = 0;
-        ref_step[i] = 8;
-        ref_last[i] = 1'b0;
-    end
-    ref_primed = 1'b0;
-    ref_settle = 0;
+    ref_gear1 = '{0, 1'b0, 1'b0};
+    ref_gear2 = '{0, 1'b0, 1'b0};
+    ref_gear3 = '{0, 1'b0, 1'b0};
+    ref_gear_d = '{0, 1'b0, 1'b0};
+    ref_gear_c = '{0, 1'b0, 1'b0};
+    ref_stage = STAGE_COARSE;
+    ref_common = 1'b0;
+    ref_settled = 0;
+    ref_pending = 0;
+    ref_toggle = 1'b0;
+    ref_net_d = 0;
+    ref_net_3 = 0;
+    ref_first = 1'b0;
     ref_locked = 1'b0;
 endfunction
 
-function automatic void ref_update(input bit d1, input bit d2, input bit d3);
-    bit [2:0] d;
-    int step [3];
-    bit fine;
-    int n1, n2;
+// Phase 1: first is s2, d or the common decision on window F, second is s1
+function automatic void ref_update_pair(input bit first, input bit second);
+    bit s1, s2, room;
+    int move, add1, add2, net;
 
-    d = {d3, d2, d1};
-    fine = ref_step[0] == 1 && ref_step[1] == 1;
-    for (int i = 0; i < 3; i++) begin
-        step[i] = ref_step[i];
-        if (ref_primed && d[i] != ref_last[i] && step[i] > 1)
-            step[i] = step[i] / 2;
-    end
+    ref_first = first;
+    s1 = second;
+    s2 = first;
+    case (ref_stage)
+        STAGE_COARSE: begin
+            ref_gear1.shift = shifted(ref_gear1.shift, ref_gear1.primed && s1 != ref_gear1.last);
+            ref_gear2.shift = shifted(ref_gear2.shift, ref_gear1.primed && s2 != ref_gear2.last);
+            ref_count[0] = clamp(ref_count[0] + step_of(s1, ref_gear1.shift), 127);
+            ref_count[1] = clamp(ref_count[1] + step_of(s2, ref_gear2.shift), 127);
+            ref_gear1.last = s1;
+            ref_gear2.last = s2;
+            ref_gear1.primed = 1'b1;
+            ref_gear2.primed = 1'b1;
+        end
+        STAGE_SETTLING: if (!ref_common) begin
+            ref_gear_d = taken(ref_gear_d, first);
+            move = step_of(first, ref_gear_d.shift);
+            add1 = ref_pending;
+            add2 = ref_pending;
+            if (ref_pending == 1 || ref_pending == -1) begin
+                add1 = ref_toggle ? 0 : ref_pending;
+                add2 = ref_toggle ? ref_pending : 0;
+                ref_toggle = !ref_toggle;
+            end
+            ref_count[0] = clamp(ref_count[0] + add1 + move, 127);
+            ref_count[1] = clamp(ref_count[1] + add2 - move, 127);
+            ref_pending = 0;
+        end
+        default: if (s1 != s2) begin
+            net = ref_net_d + (s1 ? 1 : -1);
+            room = s1 ? ref_count[0] != 127 && ref_count[1] != -127
+                      : ref_count[0] != -127 && ref_count[1] != 127;
+            if (net == 2 || net == -2) begin
+                ref_net_d = 0;
+                if (room) begin
+                    ref_count[0] += s1 ? 1 : -1;
+                    ref_count[1] -= s1 ? 1 : -1;
+                end
+            end else begin
+                ref_net_d = net;
+            end
+        end
+    endcase
+endfunction
 
-    ref_count[2] = clamp(ref_count[2] + (d[2] ? step[2] : -step[2]), 127);
-    if (!ref_locked) begin
-        ref_count[0] = clamp(ref_count[0] + (d[0] ? step[0] : -step[0]), 127);
-        ref_count[1] = clamp(ref_count[1] + (d[1] ? step[1] : -step[1]), 127);
+// Phase 2: third is s3 or the common decision on window R
+function automatic void ref_update_quad(input bit third);
+    bit agree, fine, reversal;
+    int net;
+
+    if (ref_stage == STAGE_SETTLING && ref_common) begin
+        agree = third == ref_first;
+        fine = ref_gear_c.shift == 3 && ref_gear_d.shift == 3;
+        reversal = ref_gear_c.primed && third != ref_gear_c.last;
+        if (agree) begin
+            ref_gear_c = taken(ref_gear_c, third);
+            ref_pending = step_of(third, ref_gear_c.shift);
+        end
+        ref_common = 1'b0;
         if (fine) begin
-            if (ref_settle < 4)
-                ref_settle++;
-            if (ref_settle == 4 && d[0] != d[1])
-                ref_locked = 1'b1;
+            if (ref_settled == 2 && agree && reversal) begin
+                ref_stage = STAGE_LOCKED;
+                ref_pending = 0;
+            end else if (ref_settled != 2) begin
+                ref_settled++;
+            end
         end
-    end else if (d[0] != d[1]) begin
-        n1 = ref_count[0] + (d[0] ? 1 : -1);
-        n2 = ref_count[1] + (d[1] ? 1 : -1);
-        if (n1 >= -127 && n1 <= 127 && n2 >= -127 && n2 <= 127) begin
-            ref_count[0] = n1;
-            ref_count[1] = n2;
+    end else if (ref_stage == STAGE_LOCKED) begin
+        net = ref_net_3 + (third ? 1 : -1);
+        if (net == 2 || net == -2) begin
+            ref_net_3 = 0;
+            ref_count[2] = clamp(ref_count[2] + (third ? 1 : -1), 127);
+        end else begin
+            ref_net_3 = net;
+        end
+    end else begin
+        ref_gear3 = taken(ref_gear3, third);
+        ref_count[2] = clamp(ref_count[2] + step_of(third, ref_gear3.shift), 127);
+        if (ref_stage == STAGE_SETTLING) begin
+            ref_common = 1'b1;
+        end else if (ref_gear1.shift >= 1 && ref_gear2.shift >= 1) begin
+            ref_stage = STAGE_SETTLING;
+            ref_common = 1'b0;
+            ref_gear_d = '{2, 1'b0, 1'b0};
+            ref_gear_c = '{2, 1'b0, 1'b0};
         end
     end
-
-    for (int i = 0; i < 3; i++) begin
-        ref_step[i] = step[i];
-        ref_last[i] = d[i];
-    end
-    ref_primed = 1'b1;
+    ref_locked = ref_stage == STAGE_LOCKED;
 endfunction
 
 // DAC value of phase index 0 to 3: phase code times the chopper sign, saturated
@@ -204,21 +319,27 @@ initial ref_reset();
 
 always @(negedge rst_n) begin
     ref_reset();
-    for (int i = 0; i < 3; i++)
+    for (int i = 0; i < 6; i++)
         ref_s[i] = 1'b0;
 end
 
+// Comparator polarity: turned over at clock 0 of phase 3 of every even cycle
+function automatic bit expected_swap(input int t);
+    return t < 32 ? 1'b0 : bit'(((t - 32) / 128 + 1) % 2);
+endfunction
+
 // Expected outputs at a position, second half meaning after the falling edge
-function automatic logic [31:0] expected_outputs(input int t, input bit second_half, input int dac);
+function automatic logic [WIDTH-1:0] expected_outputs(input int t, input bit second_half, input int dac,
+                                                      input int plan);
     logic [3:0] e_top, e_bot, e_sense, e_track;
     logic [6:0] e_mag;
-    logic [2:0] e_share;
-    logic       e_chop, e_rst, e_sign, e_otrack, e_pre, e_latch;
+    logic [5:0] e_share;
+    logic       e_chop, e_rst, e_sign, e_otrack, e_pre, e_latch, e_swap;
     int cycle, phase, clock;
-    bit tracking;
+    bit tracking, early, late, pairs;
 
     if (t < 0)
-        return {4'b0001, 4'b0100, 4'b0000, 1'b1, 1'b1, 1'b0, 7'd0, 4'b0000, 1'b0, 1'b0, 3'b000, 1'b0};
+        return {4'b0001, 4'b0100, 4'b0000, 1'b1, 1'b1, 1'b0, 7'd0, 4'b0000, 1'b0, 1'b0, 6'b000000, 1'b0, 1'b0};
 
     cycle = t / 64;
     phase = (t / 16) % 4;
@@ -240,23 +361,32 @@ function automatic logic [31:0] expected_outputs(input int t, input bit second_h
     e_track = tracking ? 4'b0001 << phase : 4'b0000;
     e_otrack = clock >= 12 && !(clock == 15 && second_half);
 
-    e_pre = (phase == 0 && (clock == 1 || clock == 4)) || (phase == 2 && clock == 1);
-    e_share[0] = phase == 2 && (clock == 2 || clock == 3);
-    e_share[1] = phase == 0 && (clock == 2 || clock == 3);
-    e_share[2] = phase == 0 && (clock == 5 || clock == 6);
-    e_latch = (phase == 0 && (clock == 3 || clock == 6)) || (phase == 2 && clock == 3);
+    // Comparator: first decision in clocks 1 to 3 of phases 1 and 2, s1 in clocks 4 to 6 of phase 1
+    pairs = plan == PLAN_PAIRS;
+    early = clock == 2 || clock == 3;
+    late = clock == 5 || clock == 6;
+    e_pre = (phase <= 1 && clock == 1) || (phase == 0 && pairs && clock == 4);
+    e_latch = (phase <= 1 && clock == 3) || (phase == 0 && pairs && clock == 6);
+    e_share[0] = phase == 0 && (pairs ? late : early);
+    e_share[1] = phase == 0 && early && plan != PLAN_DIFFERENCE;
+    e_share[2] = phase == 0 && early && plan == PLAN_DIFFERENCE;
+    e_share[3] = phase == 1 && early;
+    e_share[4] = phase == 1 && early && plan != PLAN_COMMON;
+    e_share[5] = phase == 1 && early && plan == PLAN_COMMON;
+    e_swap = expected_swap(t);
 
-    return {e_top, e_bot, e_sense, e_chop, e_rst, e_sign, e_mag, e_track, e_otrack, e_pre, e_share, e_latch};
+    return {e_top, e_bot, e_sense, e_chop, e_rst, e_sign, e_mag, e_track, e_otrack, e_pre, e_share, e_latch,
+            e_swap};
 endfunction
 
 // Every output checked twice in each half clock
 task automatic sample_outputs();
     int t;
-    logic [31:0] expected;
+    logic [WIDTH-1:0] expected;
     if (!armed)
         return;
     t = position();
-    expected = expected_outputs(t, clk === 1'b0, t < 0 ? 0 : ref_dac((t / 16) % 4));
+    expected = expected_outputs(t, clk === 1'b0, t < 0 ? 0 : ref_dac((t / 16) % 4), plan_seen);
     if (outputs === expected)
         check(1'b1, "");
     else
@@ -276,8 +406,8 @@ end
 
 // Outputs may move only at a clock edge (every 31.25 ns from zero) or at rst_n, and
 // only once per bit and time step
-realtime last_change [32];
-logic [31:0] last_outputs;
+realtime last_change [WIDTH];
+logic [WIDTH-1:0] last_outputs;
 
 function automatic bit at_edge();
     longint ps;
@@ -286,13 +416,13 @@ function automatic bit at_edge();
 endfunction
 
 initial
-    for (int i = 0; i < 32; i++)
+    for (int i = 0; i < WIDTH; i++)
         last_change[i] = -1.0;
 
 always @(outputs) begin
     if (armed) begin
         check(at_edge(), $sformatf("outputs moved away from an edge: %b", outputs));
-        for (int i = 0; i < 32; i++)
+        for (int i = 0; i < WIDTH; i++)
             if (outputs[i] !== last_outputs[i]) begin
                 check(last_change[i] != $realtime, $sformatf("output bit %0d glitched", i));
                 last_change[i] = $realtime;
@@ -314,37 +444,64 @@ end
 
 bit unknown_cmp_uncounted = 1'b0;
 
-// Comparator: answers while latch is high and turns over after the sampling edge,
-// so a decision taken at the wrong edge reads the opposite sign
+function automatic int kind_of(input logic [5:0] lines);
+    case (lines)
+        6'b000001: return S1;
+        6'b000010: return S2;
+        6'b000101: return DIFFERENCE;
+        6'b000011: return COMMON_F;
+        6'b011000: return S3;
+        6'b101000: return COMMON_R;
+        default:   return -1;
+    endcase
+endfunction
+
+// Comparator: answers while latch is high, inverted while swap is high, and turns over after
+// the sampling edge, so a decision taken at the wrong edge reads the opposite sign. Decisions in
+// phase 1 are on the last cycle's values, in phase 2 on the window from phase 2 of the last cycle
+// to phase 1 of this one, named by the last cycle.
 always @(posedge latch) begin
     int t, which, value_cycle;
     bit answer;
     #3;
     t = position();
-    which = share == 3'b001 ? 0 : share == 3'b010 ? 1 : share == 3'b100 ? 2 : -1;
+    which = kind_of(share);
     check(which >= 0 && t >= 0, $sformatf("latch at tick %0d with share %b", t, share));
     if (which >= 0 && t >= 0) begin
-        value_cycle = t / 64 - (which == 0 ? 0 : 1);
+        value_cycle = t / 64 - 1;
         answer = decide(which, value_cycle);
-        cmp = unknown_cmp_uncounted && value_cycle < FIRST_COUNTED ? 1'bx : answer;
+        cmp = unknown_cmp_uncounted && value_cycle < FIRST_COUNTED ? 1'bx : answer ^ swap;
         ref_s[which] = answer;
         @(negedge latch);
-        #2 cmp = !answer;
+        #2 cmp = !(answer ^ swap);
     end
 end
 
-// Reference update and counter comparison at clock 8 of phase 1
+always @(negedge rst_n)
+    plan_seen = PLAN_PAIRS;
+
+// Reference updates and counter comparison after the logic's updates at clock 7 of phase 1
+// and clock 15 of phase 2
 always @(posedge clk) begin
     int t;
+    bit first;
     #1;
     t = position();
-    if (t >= 0 && t % 64 == 8 && t / 64 - 1 >= FIRST_COUNTED) begin
-        ref_update(ref_s[0], ref_s[1], ref_s[2]);
-        updates++;
+    if (t >= 0 && t / 64 - 1 >= FIRST_COUNTED && (t % 64 == 8 || t % 64 == 32)) begin
+        if (t % 64 == 8) begin
+            first = plan_seen == PLAN_PAIRS ? ref_s[S2] : plan_seen == PLAN_DIFFERENCE ? ref_s[DIFFERENCE]
+                                                                                 : ref_s[COMMON_F];
+            ref_update_pair(first, ref_s[S1]);
+            updates++;
+        end else begin
+            ref_update_quad(plan_seen == PLAN_COMMON ? ref_s[COMMON_R] : ref_s[S3]);
+            plan_seen = ref_plan();
+        end
         check(dut.loops.c1 == ref_count[0] && dut.loops.c2 == ref_count[1]
-              && dut.loops.c3 == ref_count[2] && dut.loops.locked == ref_locked,
-              $sformatf("cycle %0d: counters %0d %0d %0d locked %b, reference %0d %0d %0d locked %b",
-                        t / 64, dut.loops.c1, dut.loops.c2, dut.loops.c3, dut.loops.locked,
-                        ref_count[0], ref_count[1], ref_count[2], ref_locked));
+              && dut.loops.c3 == ref_count[2] && dut.loops.locked == ref_locked
+              && dut.loops.plan == ref_plan(),
+              $sformatf("tick %0d: counters %0d %0d %0d locked %b plan %0d, reference %0d %0d %0d locked %b plan %0d",
+                        t, dut.loops.c1, dut.loops.c2, dut.loops.c3, dut.loops.locked, dut.loops.plan,
+                        ref_count[0], ref_count[1], ref_count[2], ref_locked, ref_plan()));
     end
 end

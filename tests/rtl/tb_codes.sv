@@ -47,7 +47,14 @@ module tb_codes #(
     // Whole logic: one decision pattern held until every counter sits at its limit
     bit [2:0] pattern;
 
+    // Without a reversal the loops stay in their start-up stage, which decides s1, s2 and s3 only
+    int other_kinds = 0;
+
     function automatic bit decide(input int which, input int value_cycle);
+        if (which > S3) begin
+            other_kinds++;
+            return 1'b0;
+        end
         if (value_cycle < FIRST_COUNTED)
             return !pattern[which];
         return pattern[which];
@@ -89,6 +96,7 @@ module tb_codes #(
         run_pattern(3'b111,  127,  127,  127, -127,    0,    0, -127);
         run_pattern(3'b000, -127, -127, -127,  127,    0,    0,  127);
         run_pattern(3'b001,  127, -127, -127,    0, -127,    0,  127);
+        check(other_kinds == 0, $sformatf("%0d decisions of another kind without a reversal", other_kinds));
         finish_bench("tb_codes");
     end
 

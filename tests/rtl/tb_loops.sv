@@ -20,42 +20,63 @@ module tb_loops #(
     int    case_target [3 * MAX_CASES];
     int    cases = 0;
 
-    // Phase values: plate offset plus the DAC times the chopper sign, all in LSB.
-    // The amplifier output is zero while rst is high.
+    // Phase values: plate offset plus the DAC times the chopper sign, all in LSB, kept for
+    // every cycle. The amplifier output is zero while rst is high.
+    localparam int MAX_CYCLES = 256;
+
     bit  trace;
     real offset [4];
-    real held [4];
+    real held [4 * MAX_CYCLES];
+    int  counters_held [3 * 4 * MAX_CYCLES];
     int  noise_seed;
-    int  hold_cycle = -1;
-    int  hold_counters [3];
 
     always @(negedge otrack) begin
-        int t, phase;
+        int t, phase, cycle, index;
         t = position();
-        if (armed && rst_n === 1'b1 && t >= 0) begin
+        if (armed && rst_n === 1'b1 && t >= 0 && t / 64 < MAX_CYCLES) begin
             phase = (t / 16) % 4;
-            held[phase] = rst ? 0.0 : offset[phase] + port_dac() * (chop ? 1.0 : -1.0);
+            cycle = t / 64;
+            index = 4 * cycle + phase;
+            held[index] = rst ? 0.0 : offset[phase] + port_dac() * (chop ? 1.0 : -1.0);
+            counters_held[3 * index]     = dut.loops.c1;
+            counters_held[3 * index + 1] = dut.loops.c2;
+            counters_held[3 * index + 2] = dut.loops.c3;
 
-            // One counter state for all four values of a cycle
-            if (phase == 0) begin
-                hold_cycle = t / 64;
-                hold_counters = '{dut.loops.c1, dut.loops.c2, dut.loops.c3};
-            end else if (hold_cycle == t / 64) begin
-                check(dut.loops.c1 == hold_counters[0] && dut.loops.c2 == hold_counters[1]
-                      && dut.loops.c3 == hold_counters[2],
-                      $sformatf("cycle %0d phase %0d held with counters %0d %0d %0d, phase 1 with %0d %0d %0d",
-                                t / 64, phase + 1, dut.loops.c1, dut.loops.c2, dut.loops.c3,
-                                hold_counters[0], hold_counters[1], hold_counters[2]));
-            end
+            // c1 and c2 hold from phase 1 to phase 4, c3 from phase 3 to phase 2 of the next cycle
+            if (phase != 0 && cycle > FIRST_COUNTED)
+                check(counters_held[3 * index] == counters_held[3 * (index - 1)]
+                      && counters_held[3 * index + 1] == counters_held[3 * (index - 1) + 1],
+                      $sformatf("cycle %0d phase %0d held with c1, c2 = %0d %0d, the phase before with %0d %0d",
+                                cycle, phase + 1, counters_held[3 * index], counters_held[3 * index + 1],
+                                counters_held[3 * (index - 1)], counters_held[3 * (index - 1) + 1]));
+            if (phase != 2 && cycle > FIRST_COUNTED)
+                check(counters_held[3 * index + 2] == counters_held[3 * (index - 1) + 2],
+                      $sformatf("cycle %0d phase %0d held with c3 = %0d, the phase before with %0d",
+                                cycle, phase + 1, counters_held[3 * index + 2], counters_held[3 * (index - 1) + 2]));
         end
     end
 
+    function automatic real value(input int cycle, input int phase);
+        if (cycle < 0 || cycle >= MAX_CYCLES)
+            return 0.0;
+        return held[4 * cycle + phase];
+    endfunction
+
+    // Window F is V1 to V4 of a cycle, window R is V2, V3 and V4 of a cycle with V1 of the next
     function automatic bit decide(input int which, input int value_cycle);
-        real difference;
+        real v1, v2, v3, v4, r1, difference;
+        v1 = value(value_cycle, 0);
+        v2 = value(value_cycle, 1);
+        v3 = value(value_cycle, 2);
+        v4 = value(value_cycle, 3);
+        r1 = value(value_cycle + 1, 0);
         case (which)
-            0: difference = held[0] - held[1];
-            1: difference = held[2] - held[3];
-            default: difference = held[0] + held[1] - held[2] - held[3];
+            S1:         difference = v1 - v2;
+            S2:         difference = v3 - v4;
+            DIFFERENCE: difference = (v1 - v2) - (v3 - v4);
+            COMMON_F:   difference = (v1 - v2) + (v3 - v4);
+            S3:         difference = (r1 + v2) - (v3 + v4);
+            default:    difference = (r1 - v2) + (v3 - v4);
         endcase
         return difference + $dist_normal(noise_seed, 0, NOISE_MILLI) / 1000.0 > 0.0;
     endfunction
@@ -110,10 +131,10 @@ module tb_loops #(
         int settled, locked_at, frozen_sum;
         bit near;
 
-        for (int k = 0; k < 4; k++) begin
+        for (int k = 0; k < 4; k++)
             offset[k] = case_offset[4 * index + k];
+        for (int k = 0; k < 4 * MAX_CYCLES; k++)
             held[k] = 0.0;
-        end
         for (int k = 0; k < 3; k++)
             target[k] = case_target[3 * index + k];
         noise_seed = SEED + 101 * index;
@@ -132,9 +153,8 @@ module tb_loops #(
             wait_tick(64 * cycle + 8);
             count = '{dut.loops.c1, dut.loops.c2, dut.loops.c3};
             if (trace)
-                $display("%0s cycle %0d: counters %0d %0d %0d, steps %0d %0d %0d, locked %b",
-                         case_name[index], cycle, count[0], count[1], count[2],
-                         8 >> dut.loops.shift1, 8 >> dut.loops.shift2, 8 >> dut.loops.shift3,
+                $display("%0s cycle %0d: counters %0d %0d %0d, plan %0d, locked %b",
+                         case_name[index], cycle, count[0], count[1], count[2], dut.loops.plan,
                          dut.loops.locked);
             near = 1'b1;
             for (int k = 0; k < 3; k++)

@@ -16,8 +16,8 @@ module tb_reset #(
         return $dist_uniform(seed, 0, 1) == 1;
     endfunction
 
-    localparam logic [31:0] RESET_LEVELS =
-        {4'b0001, 4'b0100, 4'b0000, 1'b1, 1'b1, 1'b0, 7'd0, 4'b0000, 1'b0, 1'b0, 3'b000, 1'b0};
+    localparam logic [WIDTH-1:0] RESET_LEVELS =
+        {4'b0001, 4'b0100, 4'b0000, 1'b1, 1'b1, 1'b0, 7'd0, 4'b0000, 1'b0, 1'b0, 6'b000000, 1'b0, 1'b0};
 
     // Right after an asynchronous assertion, outputs and loop state are at reset
     task automatic assert_now(input string where);
@@ -32,8 +32,8 @@ module tb_reset #(
 
     // A second copy starts with rst_n already low and no event on it, as under d_cosim,
     // so only the gating of the outputs by rst_n can hold them at their reset levels
-    logic        cold_rst_n = 1'b0;
-    wire  [31:0] cold_outputs;
+    logic             cold_rst_n = 1'b0;
+    wire  [WIDTH-1:0] cold_outputs;
 
     tarn_spin_logic #(
         .RESET_CYCLES  (RESET_CYCLES),
@@ -42,18 +42,19 @@ module tb_reset #(
         .clk    (clk),
         .rst_n  (cold_rst_n),
         .cmp    (1'b0),
-        .top    (cold_outputs[31:28]),
-        .bot    (cold_outputs[27:24]),
-        .sense  (cold_outputs[23:20]),
-        .chop   (cold_outputs[19]),
-        .rst    (cold_outputs[18]),
-        .sign   (cold_outputs[17]),
-        .mag    (cold_outputs[16:10]),
-        .track  (cold_outputs[9:6]),
-        .otrack (cold_outputs[5]),
-        .pre    (cold_outputs[4]),
-        .share  (cold_outputs[3:1]),
-        .latch  (cold_outputs[0])
+        .top    (cold_outputs[35:32]),
+        .bot    (cold_outputs[31:28]),
+        .sense  (cold_outputs[27:24]),
+        .chop   (cold_outputs[23]),
+        .rst    (cold_outputs[22]),
+        .sign   (cold_outputs[21]),
+        .mag    (cold_outputs[20:14]),
+        .track  (cold_outputs[13:10]),
+        .otrack (cold_outputs[9]),
+        .pre    (cold_outputs[8]),
+        .share  (cold_outputs[7:2]),
+        .latch  (cold_outputs[1]),
+        .swap   (cold_outputs[0])
     );
 
     initial begin
