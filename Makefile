@@ -5,9 +5,9 @@ VENV := build/venv
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all rtl setup test typical signoff pending clean release-phases skew field40
+.PHONY: all rtl setup noise test typical signoff pending clean release-phases skew field40 field-after field-sweep
 
-all: rtl setup
+all: rtl setup noise
 
 rtl: build/rtl/tarn_spin_logic
 
@@ -16,6 +16,12 @@ build/rtl/tarn_spin_logic: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 setup: $(VENV)/done
+
+# the whole-circuit testbenches' input noise
+noise: build/noise/noise.txt
+
+build/noise/noise.txt: benches/noise.py $(VENV)/done
+	$(VENV)/bin/python benches/noise.py $@
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,22 +42,30 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-# longer design-review cases, run once and recorded in doc/runs
-VARIANT := $(VENV)/bin/python benches/variant.py
+# longer design-review cases, run once through signoff sim and recorded in doc/runs
+VARIANTS := signoff sim benches/variants/variants.toml
 
 release-phases: all
 	for phase in 1 2 3 4; do \
-	  iverilog -g2012 -P tarn_spin_logic.RELEASE_PHASE=$$phase -o build/rtl/tarn_spin_logic_release$$phase $(RTL) && \
-	  $(VARIANT) loop build/variants/release$$phase --logic build/rtl/tarn_spin_logic_release$$phase || exit 1; \
+	  mkdir -p build/variants && \
+	  iverilog -g2012 -P tarn_spin_logic.RELEASE_PHASE=$$phase -o build/variants/tarn_spin_logic $(RTL) && \
+	  $(VARIANTS) release --corner tt --samples 0 --out build/variants/release$$phase || exit 1; \
 	done
 
 skew: all
-	$(VARIANT) track build/variants/skew_none
-	$(VARIANT) track build/variants/skew_chopper_late --skew chopper_late
-	$(VARIANT) track build/variants/skew_hold_late --skew hold_late
+	for group in none chopper_late hold_late; do \
+	  $(VENV)/bin/python benches/variants/skew.py $$group build/variants/tarn_spin.spice && \
+	  $(VARIANTS) skew --corner tt --samples 0 --out build/variants/skew_$$group || exit 1; \
+	done
 
 field40: all
-	$(VARIANT) track build/variants/field40 --set field=40m --seed 7
+	$(VARIANTS) field40 --corner tt --seed 7 --at field_level=0.04 --out build/variants/field40
+
+field-after: all
+	$(VARIANTS) field_after --corner tt --samples 0 --out build/variants/field_after
+
+field-sweep: setup
+	$(VENV)/bin/python -m model.field_sweep --seeds 200
 
 pending:
 	cat signoff/pending

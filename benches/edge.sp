@@ -6,7 +6,7 @@ tarn-spin phase-edge testbench: clocks 0 and 1 of each phase with a 10 mT field,
 .model tarn_spin_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tarn_spin_logic"] delay=0.3n
 
 Vfield field 0 10m
-Xplate a b c d field hall_plate o1=-0.6m o2=0.9m o3=-0.8m o4=0.5m
+Xplate a b c d field 0 hall_plate o1=-0.6m o2=0.9m o3=-0.8m o4=0.5m
 Xsources vdd 0 iref vdacl vdach clk rst_n bench_sources
 
 Xdut vdd 0 iref vdacl vdach clk rst_n a b c d outp outn tarn_spin

@@ -3,9 +3,10 @@
 * Four 600 ohm arms at 27 C rising 0.3 %/C, contact capacitance, a Hall
 * term of 100 V/AT times the plate's own bias current, and an offset for
 * each of the four bias directions (o1 to o4, volts at 1 mA), so the model
-* needs no phase signal. v(FIELD) is the field in tesla.
+* needs no phase signal. v(FIELD) is the field in tesla. v(NOISE) is an
+* input-referred noise voltage, added to the Hall term as it is at 1 mA.
 
-.subckt hall_plate A B C D FIELD o1=0 o2=0 o3=0 o4=0
+.subckt hall_plate A B C D FIELD NOISE o1=0 o2=0 o3=0 o4=0
 .param sens=100 iunit=1m ismooth=1u
 .param rarm={600*(1+3e-3*(temper-27))}
 
@@ -23,13 +24,13 @@ Rda dx ax {rarm}
 
 * Hall and offset terms in series with each contact
 * ix is the bias current along A to C, iy along B to D
-Bha ai ax V = -sens*v(FIELD)*(i(Vcb)-i(Vcd))/4
+Bha ai ax V = -(sens*v(FIELD)+v(NOISE)/iunit)*(i(Vcb)-i(Vcd))/4
 + - o2*pos((i(Vcb)-i(Vcd))/2)/2 + o4*pos((i(Vcd)-i(Vcb))/2)/2
-Bhb bi bx V = sens*v(FIELD)*(i(Vca)-i(Vcc))/4
+Bhb bi bx V = (sens*v(FIELD)+v(NOISE)/iunit)*(i(Vca)-i(Vcc))/4
 + + o1*pos((i(Vca)-i(Vcc))/2)/2 - o3*pos((i(Vcc)-i(Vca))/2)/2
-Bhc ci cx V = sens*v(FIELD)*(i(Vcb)-i(Vcd))/4
+Bhc ci cx V = (sens*v(FIELD)+v(NOISE)/iunit)*(i(Vcb)-i(Vcd))/4
 + + o2*pos((i(Vcb)-i(Vcd))/2)/2 - o4*pos((i(Vcd)-i(Vcb))/2)/2
-Bhd di dx V = -sens*v(FIELD)*(i(Vca)-i(Vcc))/4
+Bhd di dx V = -(sens*v(FIELD)+v(NOISE)/iunit)*(i(Vca)-i(Vcc))/4
 + - o1*pos((i(Vca)-i(Vcc))/2)/2 + o3*pos((i(Vcc)-i(Vca))/2)/2
 
 * contact capacitance of the n-well plate

@@ -15,7 +15,7 @@ Rdach dach vdach 50
 
 * field in tesla, the .ac and .noise input
 Vfield field 0 0 ac 1
-Xplate a b c d field hall_plate o1=0 o2=0 o3=0 o4=0
+Xplate a b c d field 0 hall_plate o1=0 o2=0 o3=0 o4=0
 
 * blocks
 Xbias vdd 0 iref iplate ib_ota ib_cmp plate_bias
@@ -23,9 +23,9 @@ Xmatrix vdd 0 iplate a b c d senp senn top0 top1 top2 top3 bot0 bot1 bot2 bot3
 + sense0 sense1 sense2 sense3 spin_matrix
 Xamp vdd 0 ib_ota senp senn vgp vgn ampp ampn chop rst ccia
 Xdac vdd 0 vgp vgn vdacl vdach sign mag0 mag1 mag2 mag3 mag4 mag5 mag6 dac
-Xdemod vdd 0 ampp ampn outp outn track0 track1 track2 track3 otrack pre share0 share1 share2
-+ cmpp cmpn demod
-Xcmp vdd 0 ib_cmp cmpp cmpn latch dout comparator
+Xdemod vdd 0 ampp ampn outp outn track0 track1 track2 track3 otrack pre
++ share0 share1 share2 share3 share4 share5 cmpp cmpn demod
+Xcmp vdd 0 ib_cmp cmpp cmpn latch swap dout comparator
 
 .include benches/phase1_controls.spice
 

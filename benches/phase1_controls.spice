@@ -32,4 +32,8 @@ Vpre pre 0 0
 Vshare0 share0 0 0
 Vshare1 share1 0 0
 Vshare2 share2 0 0
+Vshare3 share3 0 0
+Vshare4 share4 0 0
+Vshare5 share5 0 0
 Vlatch latch 0 0
+Vswap swap 0 0

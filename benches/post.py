@@ -8,10 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.record import (  # noqa: E402
+from measure.record import (  # noqa: E402
     CLOCK,
     CYCLE,
     PHASE,
+    counter_states,
     falling_edges,
     hold_instants,
     phase_values,
@@ -21,11 +22,16 @@ from model.record import (  # noqa: E402
     settle_time,
     window_means,
 )
-from model.ripple import RecordError, converge_cycle, extract  # noqa: E402
+from measure.error import phase_errors, worst_after  # noqa: E402
+from measure.ripple import RecordError, converge_cycle, extract  # noqa: E402
 
 GAIN = 100.0
 SENSITIVITY = 100.0
 RIPPLE_LIMIT = 100e-6
+
+# The loops must have settled before the ripple window opens. A record that cannot show it
+# reports convergence beyond the 40-cycle row.
+UNSETTLED = 41
 
 
 def span_mean(time, value, starts, numbers, first, last):
@@ -34,21 +40,22 @@ def span_mean(time, value, starts, numbers, first, last):
     return window_means(time, value, [begin], end - begin)[0]
 
 
-def loop(run, last=48):
+def loop(run, last=32):
     wave = read_columns(run / "loop.txt", ["time", "vout", "track0", "vdd"])
     values, numbers, _ = phase_values(wave["time"], wave["vout"] / GAIN, wave["track0"], wave["vdd"].max() / 2)
-    settled = extract(select(values, numbers, last - 7, last))
+    first = last - 7
+    settled = extract(select(values, numbers, first, last))
     every = extract(select(values, numbers, numbers[0], last))
     converge = converge_cycle(every.per_cycle, RIPPLE_LIMIT, first_cycle=int(numbers[0]))
     return {
         "ripple_fspin_uv": settled.fspin * 1e6,
         "ripple_2fspin_uv": settled.fspin2 * 1e6,
         "offset_uv": abs(settled.mean) * 1e6,
-        "converge_cycles": converge,
+        "converge_cycles": converge if converge <= first else max(converge, UNSETTLED),
     }
 
 
-def track(run, first=25, last=32):
+def track(run, first=17, last=24):
     wave = read_columns(run / "track.txt", ["time", "vout", "track0", "vdd", "iplate", "isupply", "field"])
     time = wave["time"]
     values, numbers, starts = phase_values(time, wave["vout"], wave["track0"], wave["vdd"].max() / 2)
@@ -62,6 +69,38 @@ def track(run, first=25, last=32):
         "gain": ripple.mean * GAIN / (SENSITIVITY * plate * field),
         "supply_ma": supply * 1e3,
     }
+
+
+def field(run, first=17):
+    wave = read_columns(run / "field.txt", ["time", "vout", "track0", "vdd", "hall"])
+    errors, numbers = phase_errors(wave["time"], wave["vout"], wave["hall"], wave["track0"], wave["vdd"].max() / 2, GAIN)
+    every = extract(errors.ravel())
+    converge = converge_cycle(every.per_cycle, RIPPLE_LIMIT, first_cycle=int(numbers[0]))
+    window, single = worst_after(errors, numbers, first)
+    return {
+        "field_ripple_uv": window * 1e6,
+        "field_cycle_uv": single * 1e6,
+        "field_converge_cycles": converge,
+    }
+
+
+def field_after(run):
+    return field(run, first=24)
+
+
+def release(run):
+    """Loop figures, and the counters of every cycle written to counters.txt."""
+    figures = loop(run)
+    names = ["sign"] + [f"mag{bit}" for bit in range(7)]
+    wave = read_columns(run / "codes.txt", ["time", "track0", "vdd", *names])
+    threshold = wave["vdd"].max() / 2
+    states, numbers = counter_states(wave["time"], wave["sign"], [wave[f"mag{bit}"] for bit in range(7)],
+                                     wave["track0"], threshold)
+    lines = ["cycle c1 c2 c3 c1+c2"] + [f"{n} {c1:g} {c2:g} {c3:g} {c1 + c2:g}" for n, (c1, c2, c3) in zip(numbers, states)]
+    (run / "counters.txt").write_text("\n".join(lines) + "\n")
+    c1, c2, c3 = states[-1]
+    figures.update({"c1": c1, "c2": c2, "c3": c3})
+    return figures
 
 
 def startup(run):
@@ -99,7 +138,15 @@ def edge(run, cycle=5):
     return {"ota_peak_mv": ota * 1e3, "vg_step_mv": step * 1e3}
 
 
-BENCHES = {"loop": loop, "track": track, "startup": startup, "edge": edge}
+BENCHES = {
+    "loop": loop,
+    "track": track,
+    "field": field,
+    "field_after": field_after,
+    "release": release,
+    "startup": startup,
+    "edge": edge,
+}
 
 
 def main(argv):

@@ -18,9 +18,16 @@ Vdach dach vss 0.325
 Rdach dach vdach 50
 
 * 16 MHz clock with 2 ns edges from a 50 ohm driver
-* The pin's few fF are left out: with 50 ohm they made a 2.5 ps node that cut every time step.
-Vclock clock vss pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
+* The edges are a sine limited by tanh (10 to 90 % in 2 ns), which sets no breakpoints. A pulse's
+* four corners a period restarted the time step each time, and the corner at the end of the
+* rising edge fell among the logic's output edges, so about a fifth of all Newton iterations
+* went into quiet clocks. Vpace puts a breakpoint 50 ps after each threshold crossing, so the
+* logic still sees every edge at an exact time. The pin's few fF are left out: with 50 ohm they
+* made a 2.5 ps node that cut every time step.
+Bclock clock vss V = {vdd/2}*(1 + tanh(11*sin(2*3.14159265358979*16e6*(time - 1n))))
 Rclock clock clk 50
+Vpace pace vss pwl(0 0 1.05n 0 32.3n 1 63.55n 0) r=1.05n
+Rpace pace vss 1k
 
 * power-on reset, released between two rising clock edges
 Vreset reset vss pwl(0 0 {trelease} 0 {trelease+2n} {vdd})

@@ -3,8 +3,24 @@ tarn-spin split testbench: the loop testbench with V_os1 of 1 mV and V_os2 of ze
 * Loop 2 reverses at once here, which collapsed a step shared by loops 1 and 2.
 * Phases 3 and 4 carry 1 uV rather than zero. With exactly zero the nominal circuit is
 * symmetric, the comparator sits on its metastable point for s2 and s3, and ngspice needed
-* twelve Newton iterations a time point, so the run did not finish in 30 minutes.
+* twelve Newton iterations a time point.
 .param o1=1.0m o2=-1.0m o3=1u o4=-1u
-.include benches/loop_circuit.spice
+Vfield field 0 0
+.include ip/tarn_spin.spice
+.include benches/circuit.spice
+.model tarn_spin_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tarn_spin_logic"] delay=0.3n
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.track0) v(vdd)
+tran 2n 129.2u 0 10n
+let vout = v(outp) - v(outn)
+let track0 = v(xdut.track0)
+let vdd = v(vdd)
+linearize vout track0 vdd
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt vout track0 vdd
+.endc
 
 .end

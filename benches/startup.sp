@@ -6,7 +6,7 @@ tarn-spin startup testbench: supply ramp of 10 us, reset released, zero field
 .model tarn_spin_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tarn_spin_logic"] delay=0.3n
 
 Vfield field 0 0
-Xplate a b c d field hall_plate
+Xplate a b c d field 0 hall_plate
 Xsources vdd 0 iref vdacl vdach clk rst_n bench_sources tramp=10u trelease=10.97u
 
 Xdut vdd 0 iref vdacl vdach clk rst_n a b c d outp outn tarn_spin
@@ -21,7 +21,7 @@ Cloadn outn 0 2p
 set num_threads=1
 save v(vdd) v(xdut.track0) v(xdut.xamp.op) v(xdut.xamp.on) v(xdut.vgp) v(xdut.vgn)
 + i(v.xplate.vca) i(v.xplate.vcb) i(v.xplate.vcc) i(v.xplate.vcd)
-tran 2n 40u 0 10n
+tran 2n 28u 0 10n
 let vdd = v(vdd)
 let track0 = v(xdut.track0)
 let otap = v(xdut.xamp.op)

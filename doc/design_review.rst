@@ -140,3 +140,91 @@ their results to ``doc/runs/``.
        and matched bias.
      - ``held.ota_dc_diff_mv`` of at most 2 mV at every corner with mismatch
        samples.
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit was read again block by block, its CI run was repeated, and several
+testbenches were run with changed inputs. A cycle-level model of the loops' rules then worked
+through moving fields and noise. The rows keep the numbering of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The sign-off run cost 372 core-minutes on the slowest machine seen, a loop run up to
+       73 % of signoff's 30-minute time-out, so CI would not land on 2 cores.
+     - serious
+     - Records of 32 cycles where the loops allow it, a clock without breakpoints between its
+       edges, input noise read by filesource, and cheaper decision testbenches.
+     - ``doc/runs/ci_time.rst``: the loop run and the whole sign-off run measured side by side
+       against the first circuit.
+   * - R2
+     - ngspice's devices are silent in a transient, so every decision was made on noise-free
+       held values.
+     - serious
+     - A noise source in series with the plate's Hall term, at the held testbench's .noise
+       density at its worst corner (19.0 nV/rtHz, ss_hot), in the loop, split, track and
+       moving-field testbenches.
+     - Every figure of those four testbenches.
+   * - R3
+     - The comparator's offset shifts s1 and s2 alike, so the lock freezes it in c1 + c2. Mismatch
+       sample 3 at tt gave 44.6 uV at f_spin.
+     - serious
+     - The comparator's input polarity is swapped every second cycle and the logic undoes it.
+       The cause of sample 3 is in "Comparator offset moved the nulls of all three loops".
+     - ``offset.offset_uv`` (row decision_offset, ten samples at every corner); the stretch
+       rows at tt.
+   * - R5
+     - A second, home-made route into the kit wrote its own model header for the recorded cases.
+     - minor
+     - The recorded cases are variant decks run through ``signoff sim`` with
+       ``benches/variants/variants.toml``.
+     - ``make release-phases``, ``make skew``, ``make field40``, ``make field-after``.
+   * - R6
+     - The loops limit-cycled by 1 LSB from cycle 10 on, and s3, taken over phases 1 to 4 of
+       one cycle, read a moving field's slope as V_os3, so loop 3 followed the field.
+     - serious
+     - Loop 3 decides on the window from phase 2 to phase 1 of the next cycle, which a linear
+       field does not move. After the lock each counter moves only after two net decisions.
+     - ``field.field_ripple_uv`` (row moving_field); ``make field-after``; the Icarus
+       testbenches and ``tests/test_model.py``.
+   * - R7
+     - Power-up into a 40 mT sine near 10 kHz: loops 1 and 2 chase the field's slope before the
+       lock, which then freezes c1 + c2 7 to 10 LSB off.
+     - serious
+     - Before the lock, the common level moves only when two common decisions on windows one
+       phase apart agree, and a linear field enters those with opposite signs.
+     - ``field.field_ripple_uv`` at tt (power-up into 40 mT at 10 kHz).
+   * - R8
+     - No filter length suits every field frequency, and a long filter costs dither.
+     - serious
+     - The decisions themselves ignore a linear field, so the filter only has to answer noise
+       and is two decisions long. The model's sweep puts the worst frequency for a field after
+       the lock at 20 kHz.
+     - ``make field-sweep`` and ``make field-after``, recorded in "Moving field".
+   * - R9
+     - A comparator row in mV at the preamp bounds the wrong quantity, because the sharing
+       divides the held difference before the preamp.
+     - serious
+     - The decision-offset testbench drives held values through the demodulator's sharing
+       into the comparator and prints the offset referred to the amplifier input, averaged over
+       both swap states, with the preamp's own offset beside it. The sharing stays at 0.35 or
+       more for two held values and 0.52 or more for four.
+     - ``offset.offset_uv`` at every corner with ten samples; ``offset.preamp_offset_mv``.
+   * - R10
+     - Model against transistors under noise is a coin toss.
+     - serious
+     - The comparison runs both sides without noise and after the lock.
+     - The model's agreement row, built with the model.
+   * - R11
+     - The CPU caps leave the last piece of work no room.
+     - serious
+     - Each step of the work records its side-by-side ratio.
+     - ``doc/runs/ci_time.rst``.

@@ -2,17 +2,15 @@
 
 .include ota.spice
 
-* The core keeps the OTA outputs (DP, DN) apart from the network that they drive (OP, ON), so the
-* stability testbench can break the differential and common-mode loops of this netlist there.
+* DP and DN stay apart from OP and ON for the stability testbench to break both loops there.
 .subckt ccia_core VDD VSS IB_OTA INP INN VGP VGN OUTP OUTN chop rst DP DN OP ON
 
 * chop driver
-* minimum inverters buffer the input; the cross-coupled NORs make straight and cross
-* non-overlapping, and their series PMOS of 8 um charge the 70 fF of chopper gates in about 50 ps
 XI1P chopb chop VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI1N chopb chop VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI2P chopd chopb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI2N chopd chopb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* non-overlapping NORs, whose 8 um series PMOS charge the 70 fF of chopper gates in about 250 ps
 XSA1 sa1 chopb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XSA2 straight cross sa1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XSA3 straight chopb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,7 +21,6 @@ XSB3 cross chopd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4
 XSB4 cross straight VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset driver
-* minimum inverters; the reset switches need no fast edge
 XR1P rstb rst VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XR1N rstb rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR2P rstd rstb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -37,54 +34,51 @@ XCI3 INP cross CN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd
 XCI4 INN cross CP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * Cin and Cf
-* one 200 fF unit (10 x 10 um with the kit's 0.15 um edge), so the ratio holds at every cap
-* corner; top plates on the virtual grounds
+* one 200 fF unit for both (10 um with the 0.15 um edge) holds the ratio at every cap corner
 XCINP VGP CP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 m=100
 XCINN VGN CN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 m=100
 XCFP VGP ON sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 XCFN VGN OP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 
 * reset switches
-* The plate short must be small against the source's 1 kohm (plate, sense and chopper switches),
-* or Cin keeps part of the field: 40 um is 15 to 30 ohm and leaves 2 to 3%. The virtual-ground switches are minimum devices in isolated p-wells
-* tied to their OTA output, so no junction on a virtual ground is biased and leaks.
+* 40 um is 15 to 30 ohm against the 1 kohm source, so Cin keeps only 2 to 3% of the field
 XRSI CP rstd CN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+* minimum, in isolated p-wells on their OTA output to avoid a biased, leaking junction on VG
 XRSP VGP rstd ON ON sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRSN VGN rstd OP OP sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pseudo-resistors
-* One small NMOS a side in the same p-well as the reset switch. A larger one (1 x 10 um) with its
-* body on the output adds a model transcapacitance of several fF across Cf and moves the gain.
+* pseudo-resistor pair
+* 0.42 x 1 um in the reset switch's p-well, as 1 x 10 um put several fF across Cf and moved the gain
 XPRP VGP VPR ON ON sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPRN VGN VPR OP OP sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pseudo-resistor bias
-* A weak-inversion translinear loop: Vgs of the pseudo-resistors is Vgs(XQ3) + Vgs(XQ2) - Vgs(XQ1),
-* so each carries I3 I2 m1 / (I1 m2 m3), a few pA, for R Cf of 0.3 ms (ff_hot) to 1.5 ms
-* (ss_cold). XQ3 copies the pseudo-resistor, XQ1 and XQ2 share one unit, and every body sits on
-* its own source, so the thresholds cancel at every corner.
-* I3 of 35 nA and I2 of 0.1 uA from PB (1:570 and 1:190), I1 of 2 uA from IB_OTA (1:10)
+* Vgs of the pseudo-resistors is Vgs(XQ3) + Vgs(XQ2) - Vgs(XQ1) in weak inversion, with every
+* body on its own source, so the thresholds cancel and R Cf is 0.3 ms (ff_hot) to 1.5 ms (ss_cold).
+* I3 of 35 nA from PB (1:570)
 XB3 QX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=12 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* I2 of 0.1 uA from PB (1:190)
 XB2 VPR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* I1 of 2 uA from IB_OTA (1:10)
 XB1 QY IB_OTA VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* m3 of 20 and m2 of 120 set the pA level while each stays in weak inversion
+* copy of the pseudo-resistor, m3 of 20 keeps it in weak inversion
 XQ3 QX QX VCM VCM sky130_fd_pr__nfet_01v8 L=1 W=0.42 m=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* XQ1 and XQ2 share one unit, m2 of 120 sets the pA level in weak inversion
 XQ1 VDD QX QY QY sky130_fd_pr__nfet_01v8 L=0.5 W=10 m=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XQ2 VPR VPR QY QY sky130_fd_pr__nfet_01v8 L=0.5 W=10 m=120 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* amplifier
+* folded-cascode OTA
 XOTA VDD VSS IB_OTA VGP VGN DP DN OP ON VCM PB ota
 
 * output chopper
-* low-threshold NMOS alone pass 0.4 to 0.8 V at ss_cold; 10 um stays under 300 ohm over that
-* swing, 1 ns against the 3.5 pF load
+* lvt NMOS alone pass 0.4 to 0.8 V at ss_cold, 10 um stays under 300 ohm, 1 ns into 3.5 pF
 XCO1 OP straight OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XCO2 ON straight OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XCO3 OP cross OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XCO4 ON cross OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * estimated wiring
-* the Cin bottom plates carry their plate-to-substrate capacitance
+* CP and CN carry the Cin bottom plates' capacitance to substrate
 C_wire_cp CP VSS 300f
 C_wire_cn CN VSS 300f
 C_wire_vgp VGP VSS 50f

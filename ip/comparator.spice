@@ -1,86 +1,123 @@
-* comparator: resistively loaded PMOS preamp, StrongARM latch and SR latch
+* comparator: input chopper, resistively loaded PMOS preamp, StrongARM latch and SR latch
 
-.subckt comparator VDD VSS IB_CMP CMPP CMPN latch DOUT
+.subckt comparator VDD VSS IB_CMP CMPP CMPN latch swap DOUT
 
 * bias from IB_CMP
-* long NMOS diode, about 0.7 V at 10 uA, keeps the pin well below VDD - 0.5 V
+* long NMOS diode, about 0.7 V at 10 uA, well below VDD - 0.5 V
 XMN0 IB_CMP IB_CMP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 copy feeding the PMOS reference
+* 1:1 copy for the PMOS reference
 XMN1 pref IB_CMP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low-threshold diode so the tail keeps 0.3 V of drain room at ss, 1.62 V, input 0.7 V
+* low threshold, so the tail keeps 0.3 V of drain room at ss, 1.62 V, input 0.7 V
 XMP0 pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * tail, four units for 40 uA
 XMP1 tail pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=4
 
+* swap driver
+* minimum inverters, two switch gates each
+XMW1 straight swap VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2 straight swap VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMW3 crossed straight VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW4 crossed straight VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input chopper
+* Swap high crosses the inputs and inverts DOUT, and the logic inverts it back, so the preamp and
+* latch offsets alternate in sign. swap moves only between decisions and needs no non-overlap.
+* 2 um low-threshold switches settle the gates in a few ns with little junction capacitance
+XCH1 CMPP straight gatep VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCH2 CMPN straight gaten VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCH3 CMPP crossed gaten VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCH4 CMPN crossed gatep VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * preamp pair
-* 600 um2 a device puts the pair's offset near 0.6 mV (the kit's Avt is 10.9 mV um for this device)
-* and keeps its gate near 1.3 pF, close to the 1 pF of the two hold capacitors that it shares with.
+* 600 um2 a device gives about 0.5 mV of offset (Avt 10.9 mV um) and 1.3 pF of gate
 * The pair sits in its own well tied to the tail to save body effect.
-XMPP outm CMPP tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
-XMPN outp CMPN tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
+XMPP outm gatep tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
+XMPN outp gaten tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
 
 * preamp loads
-* 25 kohm at 20 uA gives a 0.5 V output and a gain near 8.
-* 150 um2 of poly keeps their mismatch near 0.1 mV at the input.
+* 25 kohm at 20 uA for a 0.5 V output and a gain near 8, 150 um2 for 0.1 mV of mismatch
 XRP outp VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
 XRM outm VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
 
-* StrongARM latch, evaluates while latch is high
-* low-threshold inputs because the preamp output sits near 0.5 V
-* 24 um2 keeps their offset near 0.2 mV at the input.
-XML1 pside outp stail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XML2 mside outm stail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* tail switch
-XML0 stail clk VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* regeneration, short channels for speed
-XML3 setb resetb pside VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML4 resetb setb mside VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML5 setb resetb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML6 resetb setb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reset of outputs and inner nodes to VDD
-XML7 setb clk VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML8 resetb clk VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML9 pside clk VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML10 mside clk VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* StrongARM latch, PMOS input, evaluates while latch is high
+* On the 0.5 V preamp output a PMOS pair has over 1 V of gate drive, where a low-threshold NMOS
+* pair would sit in weak inversion and take nanoseconds to decide.
+XML1 set_side outm stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+XML2 reset_side outp stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* tail switches
+* The narrow switch opens first and keeps the pair's overdrive low while the decision forms, which
+* keeps the latch offset down. The wide one joins two gate delays after the reset for the swing.
+XML0 stail latchb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XML11 stail lateb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* regeneration
+* low threshold, so the latch still regenerates at ss_cold and 1.62 V
+XML3 set reset set_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML4 reset set reset_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML5 set reset VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML6 reset set VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* neutralising devices
+* A rising inner node couples into the opposite output through the gate of XML3 or XML4 and would
+* start the race the wrong way. A copy of that device from each inner node to its own output
+* cancels the coupling.
+XML12 set_side set set_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML13 reset_side reset reset_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset to VSS
+* Released two gate delays after the narrow tail opens, so the pair draws its channel charge
+* through these devices and not from the inner nodes.
+XML7 set clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML8 reset clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML9 set_side clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML10 reset_side clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch outputs buffered so the SR state never loads setb and resetb unequally
-* (that asymmetry showed as 0.2 mV of hysteresis at the input)
-XMB1 set setb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2 set setb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB3 reset resetb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB4 reset resetb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* latch output buffers
+* Each output drives one inverter, so the SR state never loads set and reset unequally.
+* That asymmetry showed as 0.2 mV of hysteresis at the input.
+XMB1 setb set VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 setb set VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB3 resetb reset VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4 resetb reset VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* SR latch of two NOR gates, holds while set and reset are both low
-* minimum devices, each node drives one gate
-XMS1 sq reset VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 q qb sq VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 q reset VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS4 q qb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS5 sqb set VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS6 qb q sqb VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS7 qb set VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS8 qb q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* SR latch of NAND gates
+* each node drives one gate
+XMS1 q setb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 q qb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 q setb sq VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 sq qb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS5 qb resetb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS6 qb q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS7 qb resetb sqb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS8 sqb q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffer
-* drives the logic input and wiring, about 20 fF
+* for the logic input and about 20 fF of wiring
 XMO1 DOUT qb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO2 DOUT qb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch clock driver
-* first stage minimum, second sized for the tail switch and four reset devices (about 30 fF)
-XMD1 clkb latch VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2 clkb latch VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMD3 clk clkb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMD4 clk clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* latchb opens the narrow tail, clkb releases the resets and lateb opens the wide tail
+XMD1 latchb latch VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 latchb latch VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 clk latchb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD4 clk latchb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5 clkb clk VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD6 clkb clk VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD7 late clkb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD8 late clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD9 lateb late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD10 lateb late VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wiring
 C_wire_cmpp CMPP VSS 20f
 C_wire_cmpn CMPN VSS 20f
+C_wire_gatep gatep VSS 10f
+C_wire_gaten gaten VSS 10f
 C_wire_outp outp VSS 10f
 C_wire_outm outm VSS 10f
-C_wire_setb setb VSS 5f
-C_wire_resetb resetb VSS 5f
-C_wire_clk clk VSS 10f
+C_wire_set set VSS 5f
+C_wire_reset reset VSS 5f
+C_wire_latchb latchb VSS 5f
+C_wire_clkb clkb VSS 10f
+C_wire_lateb lateb VSS 5f
 C_wire_dout DOUT VSS 10f
 
 .ends comparator

@@ -2,11 +2,10 @@
 
 .subckt dac VDD VSS VGP VGN VDACL VDACH sign mag0 mag1 mag2 mag3 mag4 mag5 mag6
 
-* unit 3.01 x 3.01 um MIM is 20 fF (2 fF/um2 over the drawn size plus 0.15 um)
-* a group of 2^j units is one instance with m, so the ratio holds at every cap corner;
-* mult scales its mismatch draw as for 2^j units in parallel
 
 * array on VGP
+* 3.01 um square is 20 fF (2 fF/um2 over the drawn size plus 0.15 um)
+* one instance with m per group holds the ratio at every cap corner, mult = m sets its mismatch
 XCP0 VGP botP0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 m=1 mult=1
 XCP1 VGP botP1 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 m=2 mult=2
 XCP2 VGP botP2 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 m=4 mult=4
@@ -24,10 +23,9 @@ XCN4 VGN botN4 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 m=16 mult=16
 XCN5 VGN botN5 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 m=32 mult=32
 XCN6 VGN botN6 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 m=64 mult=64
 
-* level of each array
-* An array's selected units go to its level node, which is VDACH while the array holds the
-* code and VDACL otherwise, so a group needs only two switches. 8 um carries the whole
-* array's 64 fC in under 1 ns. The plates sit near 0.3 V, so NMOS alone has 1.3 V of drive.
+* array levels
+* A level is VDACH while its array holds the code and VDACL otherwise (two switches a group).
+* NMOS alone with 1.3 V of drive at 0.3 V, 8 um moves the array's 64 fC in under 1 ns
 XHP levelP signb VDACH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XLP levelP signi VDACL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XHN levelN signi VDACH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
@@ -64,7 +62,7 @@ XRN5 botN5 mag5b VDACL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.2
 XSN6 botN6 mag6i levelN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XRN6 botN6 mag6b VDACL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* drivers, shared by both arrays
+* drivers for both arrays
 XD0 VDD VSS mag0 mag0b mag0i dac_driver
 XD1 VDD VSS mag1 mag1b mag1i dac_driver
 XD2 VDD VSS mag2 mag2b mag2i dac_driver
@@ -74,7 +72,8 @@ XD5 VDD VSS mag5 mag5b mag5i dac_driver
 XD6 VDD VSS mag6 mag6b mag6i dac_driver
 XDS VDD VSS sign signb signi dac_driver
 
-* estimated wiring: bottom plates to substrate about 5 % of the group, top plates to VG
+* estimated wiring
+* bottom plates to substrate about 5 % of the group
 C_wire_p0 botP0 VSS 2f
 C_wire_p1 botP1 VSS 2f
 C_wire_p2 botP2 VSS 4f
@@ -91,12 +90,13 @@ C_wire_n4 botN4 VSS 16f
 C_wire_n5 botN5 VSS 32f
 C_wire_n6 botN6 VSS 64f
 C_wire_leveln levelN VSS 20f
+* virtual-ground wiring
 C_wire_vgp VGP VSS 50f
 C_wire_vgn VGN VSS 50f
 
 .ends dac
 
-* two inverters, both phases of a control
+* both phases of a control
 .subckt dac_driver VDD VSS in outb out
 XN1 outb in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP1 outb in VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94

@@ -4,8 +4,7 @@
 + sense0 sense1 sense2 sense3
 
 * bias source switches
-* the top contact runs from 0.5 V (cold plate) to 0.85 V (hot plate), so a transmission gate:
-* the NMOS carries it cold, the lvt PMOS hot, under 60 ohm together at every corner
+* 0.5 V (cold) to 0.85 V (hot) on the top contact, NMOS and lvt PMOS under 60 ohm at every corner
 XT0N IPLATE t0 A VSS sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XT0P IPLATE t0b A VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 XT1N IPLATE t1 B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
@@ -15,14 +14,15 @@ XT2P IPLATE t2b C VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=20 ad=29 as=31
 XT3N IPLATE t3 D VSS sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XT3P IPLATE t3b D VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* bias sink switches, 30 ohm at ss 125 C
+* bias sink switches
+* 30 ohm at ss 125 C
 XB0 A b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 XB1 B b1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 XB2 C b2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 XB3 D b3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 
-* sense switches, pair and polarity of each phase
-* 10 um gives about 110 ohm at tt, so the two in series add 2 nV/rtHz to the plate's 3.2
+* sense pair of each phase
+* about 110 ohm at tt, the two in series add 2 nV/rtHz to the plate's 3.2
 XS1P B s0 SENP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XS1N D s0 SENN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XS2P C s1 SENP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
@@ -32,8 +32,7 @@ XS3N B s2 SENN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10
 XS4P A s3 SENP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XS4N C s3 SENN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
-* drivers
-* first stage drives the 0.6 pF PMOS gate and the second stage
+* switch drivers
 XDT0 VDD VSS top0 t0b t0 spin_driver
 XDT1 VDD VSS top1 t1b t1 spin_driver
 XDT2 VDD VSS top2 t2b t2 spin_driver
@@ -47,7 +46,7 @@ XDS1 VDD VSS sense1 s1b s1 spin_driver
 XDS2 VDD VSS sense2 s2b s2 spin_driver
 XDS3 VDD VSS sense3 s3b s3 spin_driver
 
-* estimated wiring of the contacts and sense lines
+* contact and sense wiring
 C_wire_a A VSS 100f
 C_wire_b B VSS 100f
 C_wire_c C VSS 100f
@@ -57,8 +56,9 @@ C_wire_sn SENN VSS 50f
 
 .ends spin_matrix
 
-* two inverters, 1 ns into 0.6 pF
+* two-inverter switch driver
 .subckt spin_driver VDD VSS in outb out
+* first stage drives the 0.6 pF PMOS gate and the second stage in about 1 ns
 XN1 outb in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1 outb in VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 out outb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.ripple import PHASES, RecordError
+from measure.ripple import PHASES, RecordError
 
 CLOCK = 62.5e-9
 PHASE_CLOCKS = 16
@@ -150,7 +150,8 @@ def counter_states(time, sign, magnitude_bits, track_phase1, threshold):
     """Counters c1, c2 and c3 of each whole cycle, read back from the DAC's sign and magnitude.
 
     The code of phase k is -(c1 + c3), c1 - c3, -c2 + c3 and c2 + c3, times the chopper sign
-    (+1, -1, +1, -1), and it is read at clock 12 of each phase, after phase 1's reload.
+    (+1, -1, +1, -1), and it is read at clock 12 of each phase, after phase 1's reload. c3 changes
+    at the start of phase 3, so c1 comes from phases 1 and 2, and c2 and c3 from phases 3 and 4.
     """
     starts, numbers = phase_windows(time, track_phase1, threshold)
     instants = starts
@@ -159,5 +160,5 @@ def counter_states(time, sign, magnitude_bits, track_phase1, threshold):
     codes = np.where(negative, -weight, weight).reshape(-1, PHASES) * np.array([1, -1, 1, -1])
     c1 = (codes[:, 1] - codes[:, 0]) / 2
     c2 = (codes[:, 3] - codes[:, 2]) / 2
-    c3 = (codes[:, 2] + codes[:, 3] - codes[:, 0] - codes[:, 1]) / 4
+    c3 = (codes[:, 2] + codes[:, 3]) / 2
     return np.stack([c1, c2, c3], axis=1), numbers

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.record import CLOCK, CYCLE, PHASE
-from model.ripple import RecordError
+from measure.record import CLOCK, CYCLE, PHASE
+from measure.ripple import RecordError
 
 spec = importlib.util.spec_from_file_location("post", Path(__file__).parent.parent / "benches/post.py")
 post = importlib.util.module_from_spec(spec)
@@ -45,7 +45,7 @@ def loop_values(cycle, phase):
 
 
 def test_loop_figures(tmp_path):
-    time, output, track = held_output(loop_values, 48)
+    time, output, track = held_output(loop_values, 32)
     write(tmp_path / "loop.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
     figures = post.loop(tmp_path)
     # V_os1 of 4 uV alone: f_spin is hypot(4, -4)/2, 2 f_spin is (4 + 4)/4
@@ -55,18 +55,21 @@ def test_loop_figures(tmp_path):
     assert figures["converge_cycles"] == 2
 
 
-def test_loop_convergence_counts_from_the_supply_ramp(tmp_path):
+# The last cycle with 200 uV of V_os1, and the convergence figure. From cycle 26 on the loops
+# have not settled before the ripple window of cycles 25 to 32, which reads beyond the row.
+@pytest.mark.parametrize("last_unsettled, expected", [(20, 21), (24, 25), (26, 41)])
+def test_loop_convergence(tmp_path, last_unsettled, expected):
     def late(cycle, phase):
-        os1 = 200e-6 if cycle <= 20 else 1e-6
+        os1 = 200e-6 if cycle <= last_unsettled else 1e-6
         return 100 * [os1, -os1, 0.0, 0.0][phase]
 
-    time, output, track = held_output(late, 48)
+    time, output, track = held_output(late, 32)
     write(tmp_path / "loop.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
-    assert post.loop(tmp_path)["converge_cycles"] == 21
+    assert post.loop(tmp_path)["converge_cycles"] == expected
 
 
-def test_loop_needs_48_cycles(tmp_path):
-    time, output, track = held_output(loop_values, 40)
+def test_loop_needs_32_cycles(tmp_path):
+    time, output, track = held_output(loop_values, 28)
     write(tmp_path / "loop.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
     with pytest.raises(RecordError):
         post.loop(tmp_path)
@@ -100,6 +103,70 @@ def test_track_refuses_a_missing_column(tmp_path):
     write(tmp_path / "track.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
     with pytest.raises(RecordError, match="iplate"):
         post.track(tmp_path)
+
+
+def field_record(tmp_path, error, cycles=32, peak=40e-3, frequency=10e3):
+    """Output of 100 times the Hall voltage at each hold instant plus an error, and the Hall column.
+
+    Its step puts every clock-12 edge and every hold instant on a sample, so that a steep field
+    leaves no error from the window means.
+    """
+    step = 1.25e-9
+    time = np.arange(0.0, START + cycles * CYCLE + 14 * CLOCK, step)
+    track = np.zeros_like(time)
+    for cycle in range(cycles):
+        hold = START + cycle * CYCLE + 15.5 * CLOCK
+        track[(time >= hold - 7.5 * CLOCK - step / 2) & (time < hold - step / 2)] = 1.8
+        track[np.abs(time - hold) < step / 2] = 0.9
+    hall = 100 * 1e-3 * peak * np.sin(2 * np.pi * frequency * time)
+    output = np.zeros_like(time)
+    for cycle in range(cycles):
+        for phase in range(4):
+            opens = START + cycle * CYCLE + phase * PHASE + 12 * CLOCK
+            hold = opens + 3.5 * CLOCK
+            value = 100 * (np.interp(hold, time, hall) + error(cycle + 2, phase))
+            output[time >= opens - step / 2] = value
+            if cycle == 0 and phase == 0:
+                output[:] = value
+    columns = {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8), "hall": hall}
+    write(tmp_path / "field.txt", columns)
+
+
+def test_field_error_against_the_hall_voltage(tmp_path):
+    # V_os3 of 30 uV until cycle 21, 10 uV from cycle 22: the worst window from cycle 17 is
+    # cycles 17 to 24, with five cycles at 30 uV and three at 10 uV
+    def error(cycle, phase):
+        return (30e-6 if cycle < 22 else 10e-6) * [1, 1, -1, -1][phase]
+
+    field_record(tmp_path, error)
+    figures = post.field(tmp_path)
+    line = math.sqrt(2)
+    assert figures["field_ripple_uv"] == pytest.approx(line * (5 * 30 + 3 * 10) / 8, rel=0.01)
+    assert figures["field_cycle_uv"] == pytest.approx(line * 30, rel=0.01)
+    assert figures["field_converge_cycles"] == 2
+
+
+def test_field_picks_the_later_worse_window(tmp_path):
+    # the same errors in the other order: the worst window is the last one
+    def error(cycle, phase):
+        return (10e-6 if cycle < 22 else 30e-6) * [1, 1, -1, -1][phase]
+
+    field_record(tmp_path, error)
+    figures = post.field(tmp_path)
+    assert figures["field_ripple_uv"] == pytest.approx(math.sqrt(2) * 30, rel=0.01)
+
+
+def test_field_needs_eight_cycles_from_the_window(tmp_path):
+    field_record(tmp_path, lambda cycle, phase: 0.0, cycles=22)
+    with pytest.raises(RecordError):
+        post.field(tmp_path)
+
+
+def test_field_refuses_a_missing_hall_column(tmp_path):
+    time, output, track = held_output(loop_values, 32)
+    write(tmp_path / "field.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
+    with pytest.raises(RecordError, match="hall"):
+        post.field(tmp_path)
 
 
 def track_pulses(time, cycles):

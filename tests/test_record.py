@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.record import (
+from measure.record import (
     counter_states,
     CLOCK,
     CYCLE,
@@ -12,7 +12,7 @@ from model.record import (
     select,
     window_means,
 )
-from model.ripple import RecordError
+from measure.ripple import RecordError
 
 STEP = 2e-9
 
@@ -118,9 +118,10 @@ def test_read_columns_refuses_bad_files(tmp_path, text, message):
 
 
 def test_counter_states_from_the_dac_lines():
-    c1, c2, c3 = 12, -5, 3
-    codes = [-(c1 + c3), c1 - c3, -c2 + c3, c2 + c3]
-    physical = [code * chop for code, chop in zip(codes, [1, -1, 1, -1])] * 2
+    # c3 moves from 3 to 7 at the start of phase 3 of the first cycle
+    c1, c2 = 12, -5
+    codes = [-(c1 + 3), c1 - 3, -c2 + 7, c2 + 7, -(c1 + 7), c1 - 7, -c2 + 7, c2 + 7]
+    physical = [code * chop for code, chop in zip(codes, [1, -1, 1, -1] * 2)]
     time, _, track = synthetic([0.0] * 8)
     sign = np.zeros_like(time)
     bits = [np.zeros_like(time) for _ in range(7)]
@@ -130,5 +131,5 @@ def test_counter_states_from_the_dac_lines():
         for bit in range(7):
             bits[bit][active] = 1.8 if (abs(value) >> bit) & 1 else 0.0
     states, numbers = counter_states(time, sign, bits, track, 0.9)
-    assert states.tolist() == [[12, -5, 3], [12, -5, 3]]
+    assert states.tolist() == [[12, -5, 7], [12, -5, 7]]
     assert list(numbers) == [2, 3]

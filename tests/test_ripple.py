@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.ripple import RecordError, converge_cycle, cycles, extract, lines, offsets, read_record
+from measure.ripple import RecordError, converge_cycle, cycles, extract, lines, offsets, read_record
 
 
 def pattern(mean=0.0, os1=0.0, os2=0.0, os3=0.0):

@@ -24,4 +24,4 @@ own while the lock waits.
 Runs
 ----
 
-The 44.6 uV is sample 3 of the loop testbench at tt in ``signoff run``, which the new rule did not change (the CI run recorded in "CI time" gives the same figure). The cause of that sample's frozen error is not settled yet.
+The 44.6 uV is sample 3 of the loop testbench at tt in ``signoff run``, which the new rule did not change (the CI run recorded in "CI time" gives the same figure). The cause of that sample's frozen error is the comparator's offset (see "Comparator offset moved the nulls of all three loops").

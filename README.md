@@ -27,9 +27,9 @@ grounds through a capacitor DAC.
 | spin_matrix | ip/spin_matrix.spice | transmission-gate bias sources, NMOS sinks and sense switches for the four phases |
 | ccia | ip/ccia.spice, ip/ota.spice | input chopper, Cin of 100 units of 200 fF, Cf of one unit, folded-cascode OTA with CMFB, bias-controlled pseudo-resistors, reset switches, output chopper |
 | dac | ip/dac.spice | two arrays of 127 units of 20 fF in binary groups, bottom plates switched between VDACL and VDACH |
-| demod | ip/demod.spice | two differential S&H copies per phase, the cross-connections that form each decision, the output track-and-hold |
-| comparator | ip/comparator.spice | PMOS preamp, StrongARM latch, SR latch |
-| logic | rtl/*.sv | sequencer, three counters with the 8, 4, 2, 1 LSB gear shift and the start-up lock, per-phase DAC code |
+| demod | ip/demod.spice | two differential S&H copies per phase, six share lines that form each decision's difference, the output track-and-hold |
+| comparator | ip/comparator.spice | input polarity swap, PMOS preamp, StrongARM latch, SR latch |
+| logic | rtl/*.sv | sequencer, decision plans, three counters with the gear shift, slope-free settling, lock and two-decision filter, per-phase DAC code, comparator swap |
 | top level | ip/tarn_spin.spice | the six blocks and the logic, which runs in Icarus through ngspice's d_cosim |
 
 ## Results
@@ -68,7 +68,7 @@ and flow, the ccia layout, the planted faults and the datasheet are not built ye
 
 The project needs these tools on the machine:
 
-- `signoff`, the sign-off command of the workplace. It runs the project's testbenches at the
+- `signoff`, the sign-off command installed on the machine. It runs the project's testbenches at the
   corners of the specification and holds every figure to its limit. Its last line is the verdict,
   and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
   `signoff/pending`.
@@ -85,8 +85,10 @@ make test       # builds everything and runs the tests
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does
-(`.ci/run`). The longer design-review cases are `make release-phases`, `make skew` and
-`make field40`; their recorded results are in `doc/runs/`.
+(`.ci/run`). The longer cases run through `signoff sim` with the variant testbenches of
+`benches/variants/`: `make release-phases`, `make skew`, `make field40` and `make field-after`.
+`make field-sweep` runs the cycle-level model of the loops against a moving field. Their
+recorded results are in `doc/runs/`.
 
 ## Repository
 
@@ -94,8 +96,9 @@ make test       # builds everything and runs the tests
 |---|---|
 | ip/ | one SPICE subcircuit a file, and the top level |
 | rtl/ | the SystemVerilog logic |
-| benches/ | ngspice testbenches, the plate model, and the scripts that turn waveforms into figures |
-| model/ | the ripple extractor and the phase-record measurement |
+| benches/ | ngspice testbenches, the plate model, the input noise, the variant testbenches, and the script that turns waveforms into figures |
+| measure/ | the ripple extractor, the phase-record measurement and the error against a moving field |
+| model/ | the cycle-level model of the loops' rules, and its moving-field sweep |
 | tests/ | pytest tests, Icarus testbenches (tests/rtl), inputs written here (tests/cases) |
 | signoff/ | the configuration, the locked limits and `signoff/pending` |
 | doc/ | the design review, notes on design failures, recorded runs |
