@@ -29,9 +29,10 @@ GAIN = 100.0
 SENSITIVITY = 100.0
 RIPPLE_LIMIT = 100e-6
 
-# The loops must have settled before the ripple window opens. A record that cannot show it
-# reports convergence beyond the 40-cycle row.
+# The loops must have settled before the ripple window opens. A record that does not show it
+# reports convergence beyond the 40-cycle row. The loop testbenches check first at cycle 20.
 UNSETTLED = 41
+SHORTEST = 20
 
 
 def span_mean(time, value, starts, numbers, first, last):
@@ -40,9 +41,13 @@ def span_mean(time, value, starts, numbers, first, last):
     return window_means(time, value, [begin], end - begin)[0]
 
 
-def loop(run, last=32):
+def loop(run):
+    """Figures over the record's last eight cycles, which the testbench ends once the loops have settled."""
     wave = read_columns(run / "loop.txt", ["time", "vout", "track0", "vdd"])
     values, numbers, _ = phase_values(wave["time"], wave["vout"] / GAIN, wave["track0"], wave["vdd"].max() / 2)
+    last = int(numbers[-1])
+    if last < SHORTEST:
+        raise RecordError(f"the record ends at cycle {last}, before the first check at cycle {SHORTEST}")
     first = last - 7
     settled = extract(select(values, numbers, first, last))
     every = extract(select(values, numbers, numbers[0], last))

@@ -161,6 +161,14 @@ whole cycles, and the larger line of each cycle, from which the convergence cycl
 moving field, ``measure/error.py`` takes off each phase value the Hall voltage that the plate
 model made at that phase's hold instant, and the lines are those of the error.
 
+The loop and split testbenches run until the loops have settled. They stop at cycle 20, and every
+two cycles from there, to look at the record so far, and they end once eight cycles follow the
+last cycle whose larger ripple line tops 100 uV, with one to spare, or at cycle 48. The ripple
+and offset figures are those of the record's last eight cycles, which are then the eight cycles
+after convergence, and the convergence figure reads beyond the 40-cycle row if the loops had not
+settled before them. The track testbench's figures are those of cycles 17 to 24, and the
+moving-field testbench looks at every eight-cycle window from cycle 17 on.
+
 The whole-circuit testbenches carry the amplifier's noise as a source in series with the plate's
 Hall term, at the input-referred density of the held testbench's .noise at its worst corner
 (19.0 nV/rtHz at ss_hot), white well beyond the amplifier's bandwidth. It is about 25 uV rms on

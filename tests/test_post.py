@@ -68,8 +68,8 @@ def test_loop_convergence(tmp_path, last_unsettled, expected):
     assert post.loop(tmp_path)["converge_cycles"] == expected
 
 
-def test_loop_needs_32_cycles(tmp_path):
-    time, output, track = held_output(loop_values, 28)
+def test_loop_needs_20_cycles(tmp_path):
+    time, output, track = held_output(loop_values, 18)
     write(tmp_path / "loop.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
     with pytest.raises(RecordError):
         post.loop(tmp_path)
