@@ -6,6 +6,11 @@ Vfield field 0 0
 .include benches/circuit.spice
 .model tarn_spin_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tarn_spin_logic"] delay=0.3n
 
+.control
+set settle_file = loop.txt
+set settle_vectors = ( vout track0 vdd )
+.endc
 .include benches/settle.spice
+.include benches/record.spice
 
 .end

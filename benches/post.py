@@ -30,9 +30,9 @@ SENSITIVITY = 100.0
 RIPPLE_LIMIT = 100e-6
 
 # The loops must have settled before the ripple window opens. A record that does not show it
-# reports convergence beyond the 40-cycle row. The loop testbenches check first at cycle 20.
+# reports convergence beyond the 40-cycle row. The whole-circuit testbenches check first at cycle 16.
 UNSETTLED = 41
-SHORTEST = 20
+SHORTEST = 16
 
 
 def span_mean(time, value, starts, numbers, first, last):
@@ -41,14 +41,19 @@ def span_mean(time, value, starts, numbers, first, last):
     return window_means(time, value, [begin], end - begin)[0]
 
 
+def ripple_window(numbers):
+    """The record's last eight cycles, which the testbench ends once the loops have settled."""
+    last = int(numbers[-1])
+    if last < SHORTEST:
+        raise RecordError(f"the record ends at cycle {last}, before the first check at cycle {SHORTEST}")
+    return last - 7, last
+
+
 def loop(run):
     """Figures over the record's last eight cycles, which the testbench ends once the loops have settled."""
     wave = read_columns(run / "loop.txt", ["time", "vout", "track0", "vdd"])
     values, numbers, _ = phase_values(wave["time"], wave["vout"] / GAIN, wave["track0"], wave["vdd"].max() / 2)
-    last = int(numbers[-1])
-    if last < SHORTEST:
-        raise RecordError(f"the record ends at cycle {last}, before the first check at cycle {SHORTEST}")
-    first = last - 7
+    first, last = ripple_window(numbers)
     settled = extract(select(values, numbers, first, last))
     every = extract(select(values, numbers, numbers[0], last))
     converge = converge_cycle(every.per_cycle, RIPPLE_LIMIT, first_cycle=int(numbers[0]))
@@ -60,10 +65,12 @@ def loop(run):
     }
 
 
-def track(run, first=17, last=24):
+def track(run):
+    """Figures over the record's last eight cycles."""
     wave = read_columns(run / "track.txt", ["time", "vout", "track0", "vdd", "iplate", "isupply", "field"])
     time = wave["time"]
     values, numbers, starts = phase_values(time, wave["vout"], wave["track0"], wave["vdd"].max() / 2)
+    first, last = ripple_window(numbers)
     window = select(values, numbers, first, last)
     ripple = extract(window / GAIN)
     plate = span_mean(time, wave["iplate"], starts, numbers, first, last)

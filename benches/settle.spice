@@ -1,7 +1,8 @@
-* settle: transient of the loop testbenches, run until the loops have settled
-* The record grows two cycles at a time until eight cycles follow the last one whose larger ripple
-* line tops 100 uV, with one to spare, and ends at 48 cycles in any case. benches/post.py reads
-* its last eight cycles as the ripple window.
+* settle: transient of the whole-circuit testbenches, run until the loops have settled
+* The record grows two cycles at a time from cycle 16 until eight cycles follow the last one whose
+* larger ripple line tops 100 uV, with one to spare, and ends at 48 cycles in any case. It leaves
+* vout, track0 and vdd in the record; benches/record.spice then writes the deck's vectors, and
+* benches/post.py reads the last eight cycles as the ripple window.
 
 .control
 set num_threads=1
@@ -13,7 +14,7 @@ let tail = 1.2u
 let step = 2n
 let limit = 100u
 let gain = 100
-let last = 20
+let last = 16
 let most = 48
 let stop_time = last*cycle + tail
 stop when time > $&stop_time
@@ -73,22 +74,7 @@ while done lt 1
   end
 end
 
-* the record ends at the last stop; linearize pads to the deck's stop time, so the even copy is
-* cut at the stop into a plot of its own
 let vout = v(outp) - v(outn)
 let track0 = v(xdut.track0)
 let vdd = v(vdd)
-linearize vout track0 vdd
-set even = $curplot
-let points = floor(stop_time/step + 1e-9) + 1
-setplot new
-let points = {$even}.points
-let time = {$even}.time[0, points - 1]
-setscale time
-let vout = {$even}.vout[0, points - 1]
-let track0 = {$even}.track0[0, points - 1]
-let vdd = {$even}.vdd[0, points - 1]
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt vout track0 vdd
 .endc

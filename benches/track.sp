@@ -1,4 +1,4 @@
-tarn-spin track testbench: power-up with a 10 mT field already on, 24 spinning cycles
+tarn-spin track testbench: power-up with a 10 mT field already on, until the loops have settled
 
 .param o1=-0.6m o2=0.9m o3=-0.8m o4=0.5m
 .param field_level=10m
@@ -8,20 +8,16 @@ Vfield field 0 {field_level}
 .model tarn_spin_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tarn_spin_logic"] delay=0.3n
 
 .control
-set num_threads=1
-save v(outp) v(outn) v(xdut.track0) v(vdd) v(field) i(v.xsources.vsupply)
-+ i(v.xplate.vca) i(v.xplate.vcb) i(v.xplate.vcc) i(v.xplate.vcd)
-tran 2n 97.2u 0 10n
-let vout = v(outp) - v(outn)
-let track0 = v(xdut.track0)
-let vdd = v(vdd)
+save v(field) i(v.xsources.vsupply) i(v.xplate.vca) i(v.xplate.vcb) i(v.xplate.vcc) i(v.xplate.vcd)
+set settle_file = track.txt
+set settle_vectors = ( vout track0 vdd field isupply iplate )
+.endc
+.include benches/settle.spice
+.control
 let field = v(field)
 let isupply = -i(v.xsources.vsupply)
 let iplate = (abs(i(v.xplate.vca)) + abs(i(v.xplate.vcb)) + abs(i(v.xplate.vcc)) + abs(i(v.xplate.vcd)))/2
-linearize vout track0 vdd field isupply iplate
-set wr_singlescale
-set wr_vecnames
-wrdata track.txt vout track0 vdd field isupply iplate
 .endc
+.include benches/record.spice
 
 .end

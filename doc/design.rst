@@ -161,13 +161,17 @@ whole cycles, and the larger line of each cycle, from which the convergence cycl
 moving field, ``measure/error.py`` takes off each phase value the Hall voltage that the plate
 model made at that phase's hold instant, and the lines are those of the error.
 
-The loop and split testbenches run until the loops have settled. They stop at cycle 20, and every
-two cycles from there, to look at the record so far, and they end once eight cycles follow the
-last cycle whose larger ripple line tops 100 uV, with one to spare, or at cycle 48. The ripple
-and offset figures are those of the record's last eight cycles, which are then the eight cycles
-after convergence, and the convergence figure reads beyond the 40-cycle row if the loops had not
-settled before them. The track testbench's figures are those of cycles 17 to 24, and the
-moving-field testbench looks at every eight-cycle window from cycle 17 on.
+The loop, split and track testbenches run until the loops have settled. They stop at cycle 16,
+and every two cycles from there, to look at the record so far, and they end once eight cycles
+follow the last cycle whose larger ripple line tops 100 uV, with one to spare, or at cycle 48.
+Every figure of theirs is taken over the record's last eight cycles, which are then the eight
+cycles after convergence, and the convergence figure reads beyond the 40-cycle row if the loops
+had not settled before them. The moving-field testbench records 32 cycles and looks at every
+eight-cycle window from cycle 17 on, because its phase values carry the field and cannot show
+when the loops have settled. When ngspice pauses
+the transient at such a stop, it prints the message of the last time step that it rejected and
+retook, "Too many iterations without convergence", after "doAnalyses:"; a transient that fails
+prints "timestep too small" instead.
 
 The whole-circuit testbenches carry the amplifier's noise as a source in series with the plate's
 Hall term, at the input-referred density of the held testbench's .noise at its worst corner

@@ -161,8 +161,8 @@ through moving fields and noise. The rows keep the numbering of that review.
      - The sign-off run cost 372 core-minutes on the slowest machine seen, a loop run up to
        73 % of signoff's 30-minute time-out, so CI would not land on 2 cores.
      - serious
-     - The loop testbenches end eight cycles after the loops have settled, the track record is
-       24 cycles, the clock sets no breakpoints between its edges, the truncation tolerance is
+     - The loop, split and track testbenches end eight cycles after the loops have settled, the
+       clock sets no breakpoints between its edges, the truncation tolerance is
        ngspice's own once the comparator's latch decides the same with it, and the decision
        testbenches run one short transient a decision.
      - ``doc/runs/ci_time.rst``: the loop run and the whole sign-off run measured side by side

@@ -68,20 +68,15 @@ def test_loop_convergence(tmp_path, last_unsettled, expected):
     assert post.loop(tmp_path)["converge_cycles"] == expected
 
 
-def test_loop_needs_20_cycles(tmp_path):
-    time, output, track = held_output(loop_values, 18)
+def test_loop_needs_16_cycles(tmp_path):
+    time, output, track = held_output(loop_values, 14)
     write(tmp_path / "loop.txt", {"time": time, "vout": output, "track0": track, "vdd": np.full_like(time, 1.8)})
     with pytest.raises(RecordError):
         post.loop(tmp_path)
 
 
-def test_track_gain_and_supply(tmp_path):
-    hall = 100 * 1e-3 * 10e-3
-
-    def values(cycle, phase):
-        return 95.0 * hall + 100 * [3e-6, -3e-6, 0.0, 0.0][phase]
-
-    time, output, track = held_output(values, 32)
+def write_track(tmp_path, time, output, track):
+    """A track record with 1 mA through the plate, 2.4 mA of supply and 10 mT."""
     columns = {
         "time": time,
         "vout": output,
@@ -92,10 +87,31 @@ def test_track_gain_and_supply(tmp_path):
         "field": np.full_like(time, 10e-3),
     }
     write(tmp_path / "track.txt", columns)
+
+
+def test_track_gain_and_supply(tmp_path):
+    hall = 100 * 1e-3 * 10e-3
+
+    def values(cycle, phase):
+        return 95.0 * hall + 100 * [3e-6, -3e-6, 0.0, 0.0][phase]
+
+    time, output, track = held_output(values, 32)
+    write_track(tmp_path, time, output, track)
     figures = post.track(tmp_path)
     assert figures["gain"] == pytest.approx(95.0, rel=1e-3)
     assert figures["supply_ma"] == pytest.approx(2.4, rel=1e-6)
     assert figures["ripple_uv"] == pytest.approx(3 * math.sqrt(2) / 2, rel=0.01)
+
+
+def test_track_reads_the_last_eight_cycles(tmp_path):
+    # 100 uV of V_os1 until cycle 12, 3 uV from cycle 13; a record of 20 cycles ends settled
+    def values(cycle, phase):
+        os1 = 100e-6 if cycle <= 12 else 3e-6
+        return 100 * [os1, -os1, 0.0, 0.0][phase]
+
+    time, output, track = held_output(values, 20)
+    write_track(tmp_path, time, output, track)
+    assert post.track(tmp_path)["ripple_uv"] == pytest.approx(3 * math.sqrt(2) / 2, rel=0.01)
 
 
 def test_track_refuses_a_missing_column(tmp_path):
