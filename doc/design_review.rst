@@ -39,8 +39,8 @@ their results to ``doc/runs/``.
      - serious
      - The pair carries 380 uA at W/L 800, sized for its gm at 125 C with
        the real load, and gain-boosted NMOS cascodes take the finite-gain
-       error out of the budget. ``track.gain`` is 99.2 to 99.6 V/V over the
-       four corners.
+       error out of the budget. ``track.gain`` is 99.7 to 100.1 V/V over the
+       four corners (sign-off run of 2026-12-21).
      - ``track.gain`` at ss_hot and ff_hot.
    * - 3
      - The comparator's large preamp gate shares charge with the hold

@@ -1,4 +1,4 @@
-tarn-spin skew testbench: the track testbench with one group of logic outputs delayed by 100 ps
+tarn-spin skew testbench: the track testbench over 24 cycles, with one group of logic outputs delayed by 100 ps
 
 * make skew writes build/variants/tarn_spin.spice, the top level with the delayed group, before the run.
 .param o1=-0.6m o2=0.9m o3=-0.8m o4=0.5m

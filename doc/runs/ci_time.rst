@@ -1,34 +1,143 @@
 CI time
 =======
 
-``.ci/run`` was run once on a fresh clone on 2026-12-20, with an empty HOME, on 8 cores. It
-took 1199 s (20 minutes) in all: the build and the 58 tests took under 2 minutes, and
-``signoff run`` 1173 s, with the verdict SIGNOFF OPEN. Per run, under that load:
+The sign-off's cost is measured against the first circuit, commit 3815de2, side by side on one
+machine of 8 cores on 2026-12-21. Each commit sat in its own fresh clone, built with ``make all``,
+and both runs were started at the same moment under ``/usr/bin/time``, each with ``-j 4``, so
+that the two shared the machine alike. CPU time is the user and system time of signoff and every
+run that it started. The times of single runs come from their run folders, from the command
+file to the last file written; ngspice runs on one thread, so on a machine with no more runs than
+cores they equal the run's CPU time to within a few percent.
+
+Loop testbench at tt
+--------------------
+
+``signoff sim signoff/tarn_spin.toml loop --corner tt -j 3`` in both clones, started together: the
+three mismatch samples of the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CPU time, three runs
+     - Each run
+   * - 3815de2 (48 cycles, no noise)
+     - 1724 s
+     - 603, 596 and 592 s
+   * - 89cb317 (until settled, with noise)
+     - 472 s
+     - 189, 160 and 163 s (ended at cycles 20, 16 and 16)
+   * - ratio
+     - 0.27
+     -
+
+Whole sign-off run
+------------------
+
+``signoff run signoff/tarn_spin.toml -j 4`` in both clones, started together. Both gave SIGNOFF
+OPEN with only the pending rows failing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 3815de2: CPU time (wall)
+     - Newer commit: CPU time (wall)
+     - Ratio
+   * - first, against f3ada9b
+     - 9782 s (45.8 min)
+     - 4651 s (22.4 min)
+     - 0.476
+   * - second, against 89cb317
+     - 9816 s (46.6 min)
+     - 3907 s (18.9 min)
+     - 0.398
+
+The first pair missed the 0.45 cap. Between the two, the track testbench got the same settled
+record as the loop testbenches (it had run a fixed 24 cycles), and all three now look first at
+cycle 16 rather than 20, so that a run whose loops settle by cycle 8 ends there. The two runs of
+3815de2 differ by 0.4 %. Run times of the second pair, summed for each testbench:
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
-     - Runs
-     - Time of one run
-   * - loop (48 cycles)
-     - 12
-     - 384 to 390 s at tt, up to 461 s at the other corners
-   * - split (48 cycles)
-     - 1
-     - 333 s
-   * - track (32 cycles)
-     - 4
-     - 280 to 321 s
+     - 3815de2: runs, summed time
+     - 89cb317: runs, summed time
+   * - loop
+     - 12, 6757 s (482 to 646 s a run)
+     - 12, 1763 s (111 to 194 s a run)
+   * - track
+     - 4, 1442 s
+     - 4, 570 s
+   * - split
+     - 1, 487 s
+     - 1, 201 s
+   * - field (moving field, new)
+     - none
+     - 1, 265 s
+   * - offset (decision offset, new)
+     - none
+     - 40, 507 s
    * - decide
-     - 4
-     - about 116 s
+     - 4, 570 s
+     - 4, 184 s
    * - startup
-     - 4
-     - about 80 s
+     - 4, 395 s
+     - 4, 160 s
    * - edge
-     - 4
-     - about 52 s
-   * - held, stability
-     - 16 and 4
-     - under 10 s
+     - 4, 208 s
+     - 4, 199 s
+   * - held and stability
+     - 16 and 4, 76 s
+     - 16 and 4, 85 s
+   * - all
+     - 9935 s
+     - 3933 s
+
+On 2 cores
+----------
+
+signoff keeps one run on each core, so on 2 cores the sign-off run takes about half its CPU time:
+33 minutes on this machine, where the build and the tests add about 2. The review machine took
+352 core-minutes for 3815de2, 2.15 times this machine's 164, which puts this commit at
+about 70 minutes on 2 cores of that machine and 98 minutes on a machine three times slower than
+this one. The longest single run, the moving-field testbench, takes 265 s here, 13 minutes at
+three times slower, against signoff's 30-minute time-out; the whole-circuit testbenches have
+``minutes = 45``.
+
+Figures with ngspice's truncation tolerance
+-------------------------------------------
+
+XSPICE sets ``xtrtol`` to 1 in any deck with code models; the sign-off sets ngspice's own 7. The
+fixed-length variants of the loop and track testbenches ran at tt with nominal devices and noise
+under both settings on 2026-12-21: ``make release-phases`` (release in phase 1, 32 cycles,
+figures over cycles 25 to 32) and ``make skew`` (as built, 24 cycles, figures over cycles 17 to 24)
+with ``benches/variants/variants.toml``, and the same two through ``signoff sim`` with a copy of it
+whose ``init`` set ``xtrtol=1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - xtrtol = 1
+     - xtrtol = 7
+     - Difference
+   * - loop, ripple at f_spin
+     - 4.417 uV
+     - 4.404 uV
+     - 0.013 uV
+   * - loop, ripple at 2 f_spin
+     - 2.659 uV
+     - 2.551 uV
+     - 0.108 uV
+   * - track, larger ripple line
+     - 20.704 uV
+     - 21.062 uV
+     - 0.358 uV
+   * - track, gain
+     - 100.185 V/V
+     - 100.186 V/V
+     - 0.001 %
+
+They agree within the 2 uV and 0.2 % that a setting that cuts time points must keep.

@@ -94,14 +94,16 @@ Transistor level
      - Converged by
    * - power-up into 40 mT at 10 kHz
      - ``field`` bench of ``signoff/tarn_spin.toml`` at tt (row moving_field)
-     - 21.2
-     - 53.5
+     - 31.0
+     - 53.4
      - cycle 13
    * - 40 mT at 20 kHz from cycle 24
      - ``make field-after`` at tt
-     - 38.5
-     - 58.9
+     - 38.6
+     - 59.1
      - cycle 12
 
 Both are schematic netlists at the typical corner with nominal devices and the testbenches'
-input noise. The runs were made with ``signoff sim`` on the design of this commit.
+input noise, run on 2026-12-21 on the design of this commit: the first in a whole
+``signoff run``, the second with ``signoff sim``. Both stay under the model's median for their
+case and frequency.

@@ -34,20 +34,23 @@ grounds through a capacitor DAC.
 
 ## Results
 
-The figures below come from `signoff run signoff/tarn_spin.toml` as CI ran it on 2026-12-20, on
-the design of this commit. Every block is simulated from its SPICE netlist with estimated wire
-loads; no layout is drawn yet. Rows with mismatch ran three fixed-seed samples at each corner
-(tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 125 C, ff 1.98 V 125 C). The worst value over corners
-and samples is given, and "tt" marks rows that the specification sets at the typical corner.
+The figures below come from `signoff run signoff/tarn_spin.toml`, run on 2026-12-21 on a clone of
+the design of this commit as the second side-by-side pair of `doc/runs/ci_time.rst`. Every block is
+simulated from its SPICE netlist with estimated wire loads; no layout is drawn yet. The loop,
+split, track and moving-field testbenches carry the amplifier's input noise. Rows with mismatch
+ran three fixed-seed samples at each corner (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 125 C,
+ff 1.98 V 125 C). The worst value over corners and samples is given, and "tt" marks rows that the
+specification sets at the typical corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Ripple at f_spin, input-referred, cycles 41 to 48 | at most 100 uV | 44.6 uV | tt, sample 3 |
-| Ripple at 2 f_spin, input-referred, cycles 41 to 48 | at most 100 uV | 33.7 uV | ss_hot, sample 3 |
-| DC offset, zero field, input-referred | at most 50 uV | 0.25 uV | ff_hot, sample 3 |
-| Convergence from power-up | at most 40 cycles | 10 cycles | ff_hot, sample 3 |
-| Ripple with a 10 mT field, larger line | at most 100 uV | 15.3 uV | ss_cold |
-| Gain | 94 to 106 V/V | 99.23 to 99.57 V/V | ss_hot to ff_hot |
+| Ripple at f_spin, input-referred, eight cycles after convergence | at most 100 uV | 37.8 uV | ss_cold, sample 2 |
+| Ripple at 2 f_spin, input-referred, eight cycles after convergence | at most 100 uV | 30.5 uV | ff_hot, sample 3 |
+| DC offset, zero field, input-referred | at most 50 uV | 6.05 uV | ss_cold, sample 3 |
+| Convergence from power-up | at most 40 cycles | 12 cycles | tt sample 1, ff_hot samples 1 and 2 |
+| Ripple with a 10 mT field, larger line (tt) | at most 100 uV | 18.5 uV | tt |
+| Ripple with a 10 mT field, larger line | at most 100 uV | 31.0 uV | ff_hot |
+| Gain | 94 to 106 V/V | 99.71 to 100.11 V/V | ss_hot to tt |
 | Supply current, plate included (tt) | at most 3.2 mA | 2.25 mA | tt |
 | Bandwidth, choppers held | at least 40 kHz | 1096 kHz | ss_hot |
 | Input-referred noise at 10 kHz, .noise estimate (tt) | at most 30 nV/rtHz | 17.2 nV/rtHz | tt |
@@ -56,13 +59,29 @@ and samples is given, and "tt" marks rows that the specification sets at the typ
 | Plate current | 0.95 to 1.05 mA | 0.992 to 1.011 mA | ss_cold to ff_hot |
 | Start-up settling | at most 20 us | 13.1 us | ss_cold |
 
-The stretch rows gave 44.6 uV at f_spin (missed, one of three samples; the others 12.8 and
-17.0 uV), 22.5 uV at 2 f_spin and 1448 kHz of bandwidth at the typical corner. The project's own
-rows (decisions from held values, the OTA output difference, the tail margin, the phase-edge
-excursions and the split start-up case) are in `signoff/tarn_spin.toml`; the design review in
-`doc/design_review.rst` says which finding each one covers. The model, the logic's own bench
-and flow, the ccia layout, the planted faults and the datasheet are not built yet, and
-`signoff/pending` lists them with every row that they leave open.
+The stretch rows at the typical corner gave 35.1 uV at f_spin (missed by 5.1 uV in sample 1; the
+other samples 17.2 and 18.5 uV), 25.5 uV at 2 f_spin (met in all three samples; 9.4 and 13.8 uV in
+the others) and 1448 kHz of bandwidth. In sample 1 the common level c1 + c2 locked about 3 LSB high, and the filter after the
+lock walks it back by 1 LSB every few cycles, so the counters still move in the ripple window.
+
+The project's own rows, all met:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Comparator decision offset, input-referred, both swap states | at most 10 uV | 1 uV | ff_hot, sample 2 (ten samples a corner) |
+| Wrong decisions from held values against 10 and 40 mT | 0 | 0 of 56 | tt |
+| Settled OTA output difference, choppers held | at most 2 mV | 0.88 mV | tt, sample 1 |
+| OTA tail source-drain voltage | at least 150 mV | 227 mV | ss_cold |
+| Split offsets (+1, -1, 0, 0) mV, ripple at f_spin and 2 f_spin | at most 100 uV | 26.6 and 0.77 uV | tt |
+| OTA output difference in clocks 0 and 1 of a phase | at most 400 mV | 145 mV | ss_cold |
+| Virtual-ground difference in clocks 0 and 1 of a phase | at most 30 mV | 3.08 mV | ss_cold |
+| Power-up into a 40 mT sine at 10 kHz, worst eight cycles of the error | at most 100 uV | 31.0 uV | tt |
+
+The preamp's own offset, which the decision-offset testbench prints beside its row, is 0.02 to
+0.82 mV over the ten samples at each corner (0.40 mV rms at tt); the comparator's swap cancels it
+in the loops' average. The design review in `doc/design_review.rst` says which finding each row
+covers. The model, the logic's own bench and flow, the ccia layout, the planted faults and the
+datasheet are not built yet, and `signoff/pending` lists them with every row that they leave open.
 
 ## Tools
 
