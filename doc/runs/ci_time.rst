@@ -99,10 +99,10 @@ On 2 cores
 ----------
 
 signoff keeps one run on each core, so on 2 cores the sign-off run takes about half its CPU time:
-33 minutes on this machine, where the build and the tests add about 2. The review machine took
-352 core-minutes for 3815de2, 2.15 times this machine's 164, which puts this commit at
-about 70 minutes on 2 cores of that machine and 98 minutes on a machine three times slower than
-this one. The longest single run, the moving-field testbench, takes 265 s here, 13 minutes at
+33 minutes on this machine, where the build and the tests add about 2. The review machine spent
+352 core-minutes of user time on the CI of 3815de2, about 2.2 times the 162 minutes of user time
+of its sign-off run here, which puts this commit at about 70 minutes on 2 cores of that machine
+and 98 minutes on a machine three times slower than this one. The longest single run, the moving-field testbench, takes 265 s here, 13 minutes at
 three times slower, against signoff's 30-minute time-out; the whole-circuit testbenches have
 ``minutes = 45``.
 
