@@ -168,10 +168,11 @@ Every figure of theirs is taken over the record's last eight cycles, which are t
 cycles after convergence, and the convergence figure reads beyond the 40-cycle row if the loops
 had not settled before them. The moving-field testbench records 32 cycles and looks at every
 eight-cycle window from cycle 17 on, because its phase values carry the field and cannot show
-when the loops have settled. When ngspice pauses
-the transient at such a stop, it prints the message of the last time step that it rejected and
-retook, "Too many iterations without convergence", after "doAnalyses:"; a transient that fails
-prints "timestep too small" instead.
+when the loops have settled. When ngspice pauses the transient at such a stop, it prints the
+message of the last time step that it rejected and retook, "Too many iterations without
+convergence", after "doAnalyses:"; a transient that fails prints "timestep too small" instead.
+A record whose transient ended early is padded with zeros by linearize, so the measurement
+refuses a record in which the phase-1 holds stop before its last whole cycle.
 
 The whole-circuit testbenches carry the amplifier's noise as a source in series with the plate's
 Hall term, at the input-referred density of the held testbench's .noise at its worst corner

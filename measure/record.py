@@ -85,9 +85,12 @@ def phase_windows(time, track_phase1, threshold):
     count = int(np.floor((time[-1] - first) / CYCLE + 1e-9))
     if count < 1:
         raise RecordError("the record holds no whole cycle")
+    if holds.size < count:
+        # every whole cycle holds its phase 1 inside the record; a transient that ended early
+        # leaves a record that linearize padded with zeros and no holds
+        raise RecordError(f"the phase-1 holds stop after {holds.size} of {count} cycles: the transient ended early")
     cycle_starts = first + CYCLE * np.arange(count)
-    seen = min(count, holds.size)
-    drift = holds[:seen] - HOLD_TO_WINDOW - cycle_starts[:seen]
+    drift = holds[:count] - HOLD_TO_WINDOW - cycle_starts
     if np.any(np.abs(drift) > CLOCK / 4):
         raise RecordError("phase-1 hold instants do not follow the 64-clock cycle")
     starts = (cycle_starts[:, None] + PHASE * np.arange(PHASES)[None, :]).ravel()

@@ -54,6 +54,16 @@ def test_swapped_phases_are_seen():
     assert found[2] == pytest.approx(3.0, abs=0.01)
 
 
+def test_a_record_padded_after_its_transient_fails():
+    # the transient ended after two cycles and the record was padded with zeros to its stop time
+    time, output, track = synthetic([1.0] * 16)
+    ended = time > 4e-6 + 2 * CYCLE + 14 * CLOCK
+    output[ended] = 0.0
+    track[ended] = 0.0
+    with pytest.raises(RecordError, match="ended early"):
+        phase_values(time, output, track, 0.9)
+
+
 def test_no_hold_instant_fails():
     time, output, _ = synthetic([1.0] * 4)
     with pytest.raises(RecordError, match="hold"):
