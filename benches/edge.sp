@@ -19,12 +19,12 @@ Cloadn outn 0 2p
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.track0) v(xdut.xamp.op) v(xdut.xamp.on) v(xdut.vgp) v(xdut.vgn)
+save v(vdd) v(xdut.track0) v(xdut.otap) v(xdut.otan) v(xdut.vgp) v(xdut.vgn)
 tran 0.5n 25u 0 10n
 let vdd = v(vdd)
 let track0 = v(xdut.track0)
-let otap = v(xdut.xamp.op)
-let otan = v(xdut.xamp.on)
+let otap = v(xdut.otap)
+let otan = v(xdut.otan)
 let vgp = v(xdut.vgp)
 let vgn = v(xdut.vgn)
 linearize vdd track0 otap otan vgp vgn

@@ -21,7 +21,7 @@ Xplate a b c d field 0 hall_plate o1=0 o2=0 o3=0 o4=0
 Xbias vdd 0 iref iplate ib_ota ib_cmp plate_bias
 Xmatrix vdd 0 iplate a b c d senp senn top0 top1 top2 top3 bot0 bot1 bot2 bot3
 + sense0 sense1 sense2 sense3 spin_matrix
-Xamp vdd 0 ib_ota senp senn vgp vgn ampp ampn chop rst ccia
+Xamp vdd 0 ib_ota senp senn vgp vgn ampp ampn chop rst otap otan otap otan ccia_core
 Xdac vdd 0 vgp vgn vdacl vdach sign mag0 mag1 mag2 mag3 mag4 mag5 mag6 dac
 Xdemod vdd 0 ampp ampn outp outn track0 track1 track2 track3 otrack pre
 + share0 share1 share2 share3 share4 share5 cmpp cmpn demod
@@ -35,7 +35,7 @@ Cloadn outn 0 2p
 
 .control
 set num_threads=1
-save v(vdd) v(vgp) v(vgn) v(ampp) v(ampn) v(xamp.op) v(xamp.on) v(xamp.xcore.xota.tail)
+save v(vdd) v(vgp) v(vgn) v(ampp) v(ampn) v(otap) v(otan) v(xamp.tail)
 + i(v.xplate.vca)
 op
 
@@ -47,8 +47,8 @@ let hall_per_tesla = 100*iplate
 set hall_per_tesla = "$&hall_per_tesla"
 let vgp_dc_v = v(vgp)
 let vgn_dc_v = v(vgn)
-let ota_dc_diff_mv = 1000*abs(v(xamp.op)-v(xamp.on))
-let tail_margin_mv = 1000*(v(vdd)-v(xamp.xcore.xota.tail))
+let ota_dc_diff_mv = 1000*abs(v(otap)-v(otan))
+let tail_margin_mv = 1000*(v(vdd)-v(xamp.tail))
 let lowest = 0.05*v(vdd)
 let highest = 0.95*v(vdd)
 let ok = 1

@@ -1,7 +1,6 @@
 tarn-spin stability testbench: loop gains of the ccia, differential and common mode, choppers held
 
 .include benches/hall_plate.spice
-.include ip/ccia.spice
 
 .param vsup={vdd}
 Vdd vdd 0 {vsup}
@@ -20,8 +19,7 @@ Xplate a b c d field 0 hall_plate o1=0 o2=0 o3=0 o4=0
 * blocks, as in the held testbench
 * The ccia core leaves its OTA outputs (dp, dn) apart from the network that they drive (op, on):
 * the feedback capacitors, pseudo-resistors, reset switches, output chopper and the CMFB sense.
-* Both loops are broken there on the product's own netlist, so nothing is rebuilt in the bench.
-* Note that the core comes from the schematic file even once the ccia is drawn.
+* Both loops are broken there on the core's own netlist, extracted once it is drawn.
 Xbias vdd 0 iref iplate ib_ota ib_cmp plate_bias
 Xmatrix vdd 0 iplate a b c d senp senn top0 top1 top2 top3 bot0 bot1 bot2 bot3
 + sense0 sense1 sense2 sense3 spin_matrix

@@ -19,13 +19,13 @@ Cloadn outn 0 2p
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.track0) v(xdut.xamp.op) v(xdut.xamp.on) v(xdut.vgp) v(xdut.vgn)
+save v(vdd) v(xdut.track0) v(xdut.otap) v(xdut.otan) v(xdut.vgp) v(xdut.vgn)
 + i(v.xplate.vca) i(v.xplate.vcb) i(v.xplate.vcc) i(v.xplate.vcd)
 tran 2n 28u 0 10n
 let vdd = v(vdd)
 let track0 = v(xdut.track0)
-let otap = v(xdut.xamp.op)
-let otan = v(xdut.xamp.on)
+let otap = v(xdut.otap)
+let otan = v(xdut.otan)
 let vgp = v(xdut.vgp)
 let vgn = v(xdut.vgn)
 let iplate = (abs(i(v.xplate.vca)) + abs(i(v.xplate.vcb)) + abs(i(v.xplate.vcc)) + abs(i(v.xplate.vcd)))/2

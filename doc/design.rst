@@ -277,7 +277,7 @@ bottom plate to substrate.
 Amplifier
 ~~~~~~~~~
 
-The amplifier (cell ccia) is the input chopper, Cin of 100 units of 200 fF on each side, the OTA
+The amplifier (cell ccia_core) is the input chopper, Cin of 100 units of 200 fF on each side, the OTA
 with Cf of one unit from each virtual ground to the opposite output, and the output chopper. Cin and
 Cf use the same unit (10 um square with the kit's 0.15 um edge), which holds the gain of 100 at
 every capacitor corner. Their top plates are on the virtual grounds, and the bottom plates of Cin
@@ -332,9 +332,9 @@ while each device stays in weak inversion. The earlier PMOS pseudo-resistor is d
      - XB1, 1:10 from IB_OTA
      - 2 uA
 
-The core of the amplifier (ccia_core) keeps the OTA outputs (DP and DN) apart from the network that
-they drive (OP and ON), and the ccia joins them. The stability testbench uses the core to break the
-differential and common-mode loops at that point.
+The amplifier keeps the OTA outputs (DP and DN) apart from the network that they drive (OP and ON),
+and the top level joins them. The stability testbench breaks the differential and common-mode
+loops at that point.
 
 OTA
 ~~~
@@ -439,6 +439,80 @@ its gate through 300 kohm and 1.8 pF, so above 1 MHz only XNT acts. The loop the
 whole ratio instead would triple the output common-mode spread from mismatch (see "OTA common-mode
 loop near oscillation with the demodulator off").
 
+Layout of the amplifier
+~~~~~~~~~~~~~~~~~~~~~~~
+
+ccia_core is drawn by one Magic script, ``layout/ccia_core.tcl``, which ``make layout`` runs.
+Every device comes from the kit's generators with its own guard ring, and the script wires the
+fingers itself. Each source-drain net gets a metal2 bar across its stripes, each gate net a
+metal2 bar over its poly contacts, and from every bar a metal3 stub rises to a channel above its
+row, where each net of the row has one metal4 track. The core is 812 x 228 um. The Cin and Cf
+array takes the left 257 um, and three rows of devices stand to its right:
+
+- the signal path next to the array: input chopper and its driver, reset switches, the isolated
+  feedback switches and pseudo-resistors, input pair, sinks, boost and NMOS cascodes,
+- the tail with the CMFB lag, the top sources and cascodes, the CMFB and the output chopper,
+- the bias: pseudo-resistor bias, VCM reference, bias core, cascode gates and tail replica.
+
+A net that two rows share, and every port, has a vertical metal3 spine between the array and the
+rows, and the ports are labelled on their spines. The array's own nets reach it through seven
+metal3 spines at its right edge.
+
+.. image:: layout.png
+   :width: 100%
+
+Matched devices share one diffusion where their sources are common. The input pair is 80 fingers
+of 20 um in the order ABBA, each unit two fingers around a drain, with a shorted dummy at each end.
+The sinks are 24 fingers of 22 um each in the same order, and the tail is 88 fingers in one row.
+The CMFB pairs and the three-input boost pair have rows of their own. The NMOS cascodes, the top
+sources and the top cascodes differ in both source and drain, so each is drawn as four separate
+devices in the order ABBA. XQ1 takes the centre unit of the row that XQ2 fills.
+
+The array has 14 rows of 19 units. The inner 12 x 17 hold 100 Cin units of each side, alternating
+in a pattern that is mirror-symmetric about the centre column, with Cf of both sides at the centre
+and a ring of dummies around them. Both Cin centroids fall on the array's centre. Bottom plates
+drop to metal2 buses in the gaps between unit rows, top plates reach metal4 buses, and no wire
+crosses another unit's capacitor. The dummies have both plates on VSS.
+
+The feedback reset switches and pseudo-resistors of each side, XQ3, and XQ1 with XQ2 each sit in an
+isolated p-well over deep n-well, its n-well ring on VDD, because their bodies are on OP, ON, VCM
+and QY.
+
+The first tracks of the signal row's channel are the array's nets, with VSS between the two
+virtual grounds and VDD above them. A coupling from a virtual ground to an output adds to Cf, where 1 fF is 0.5 % of the
+gain, and when an output track ran two tracks from a virtual ground the gain fell to 80.
+
+Signoff extracts the GDS with capacitance only (``signoff extract``), and ``layout/merge.py``
+turns its 511 transistor fingers, 266 capacitor units and 26 resistor segments into the
+schematic's devices, with nf and m as the schematic writes them. Couplings under 1 fF go to VSS
+except on the virtual grounds. Every testbench that holds the amplifier simulates that netlist,
+and ``signoff/ccia.toml`` checks the core alone (DRC in KLayout and Magic, LVS, and its
+closed-loop gain and bandwidth driven by the plate and loaded by the demodulator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Transistors
+     - Capacitors
+     - Resistors
+     - Wiring capacitances
+   * - schematic
+     - 78
+     - 6
+     - 5
+     - none
+   * - extracted by Magic
+     - 511 fingers
+     - 268 units
+     - 26 segments
+     - 545
+   * - merged
+     - 85 (7 of them shorted dummies)
+     - 7
+     - 5
+     - 346
+
 Demodulator
 ~~~~~~~~~~~
 
@@ -449,8 +523,8 @@ shorted them, and the six share lines (see "Decisions") pick copies and polarity
 term cancels on the held capacitors and the comparator sees one small difference. The share
 drivers pull up through a long PMOS, so a share switch closes only after the equaliser has opened.
 
-Against the comparator's input capacitance the sharing passes 0.40 of a held V_os1 and 0.57 of a
-held V_os3 to the preamp gates at tt (0.35 and 0.52 at ff_hot, 0.45 and 0.62 at ss_cold), as the
+Against the comparator's input capacitance the sharing passes 0.45 of a held V_os1 and 0.62 of a
+held V_os3 to the preamp gates at tt (0.42 and 0.59 at ff_hot, 0.47 and 0.64 at ss_cold), as the
 decision-offset testbench measures. Note that each held value keeps about 9 % of the step from the
 phase before, because the pins still hold the last phase when the copies start to track. The
 decision testbench's cases are chosen so that this coupling never turns a sign (see "Demodulator:

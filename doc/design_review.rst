@@ -183,6 +183,15 @@ through moving fields and noise. The rows keep the numbering of that review.
        The cause of sample 3 is in "Comparator offset moved the nulls of all three loops".
      - ``offset.offset_uv`` (row decision_offset, ten samples at every corner); the stretch
        rows at tt.
+   * - R4
+     - The stability testbench kept simulating the schematic core after the layout landed,
+       because it built the core from its own include and the drawn cell was the ccia.
+     - serious
+     - The drawn leaf is ccia_core, listed in ``cells`` with its layout and extracted netlist. It
+       keeps the OTA's outputs (DP, DN) apart from the network they drive (OP, ON), and the
+       stability testbench breaks both loops between them on the netlist that signoff hands it.
+     - ``stability.pm_dm_deg`` and ``stability.pm_cm_deg`` on the extracted core;
+       ``signoff/ccia.toml``.
    * - R5
      - A second, home-made route into the kit wrote its own model header for the recorded cases.
      - minor
@@ -217,8 +226,8 @@ through moving fields and noise. The rows keep the numbering of that review.
      - serious
      - The decision-offset testbench drives held values through the demodulator's sharing
        into the comparator and prints the offset referred to the amplifier input, averaged over
-       both swap states, with the preamp's own offset beside it. The sharing stays at 0.35 or
-       more for two held values and 0.52 or more for four.
+       both swap states, with the preamp's own offset beside it. The sharing stays at 0.42 or
+       more for two held values and 0.59 or more for four.
      - ``offset.offset_uv`` at every corner with ten samples; ``offset.preamp_offset_mv``.
    * - R10
      - Model against transistors under noise is a coin toss.

@@ -29,10 +29,11 @@ XCH3 CMPP crossed gaten VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 
 XCH4 CMPN crossed gatep VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamp pair
-* 600 um2 a device gives about 0.5 mV of offset (Avt 10.9 mV um) and 1.3 pF of gate
-* The pair sits in its own well tied to the tail to save body effect.
-XMPP outm gatep tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
-XMPN outp gaten tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
+* 600 um2 a device gives about 0.5 mV of offset (Avt 10.9 mV um)
+* The well is on VDD. With it on the tail, the pair needed only 0.15 V of Vsg at ff 125 C, and
+* with high resistors the loads left it 0.1 V of Vsd, in triode with a gain of 3.
+XMPP outm gatep tail VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
+XMPN outp gaten tail VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
 
 * preamp loads
 * 25 kohm at 20 uA for a 0.5 V output and a gain near 8, 150 um2 for 0.1 mV of mismatch

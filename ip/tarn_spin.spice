@@ -9,7 +9,7 @@
 Xbias VDD VSS IREF IPLATE IB_OTA IB_CMP plate_bias
 Xmatrix VDD VSS IPLATE A B C D SENP SENN top0 top1 top2 top3 bot0 bot1 bot2 bot3
 + sense0 sense1 sense2 sense3 spin_matrix
-Xamp VDD VSS IB_OTA SENP SENN VGP VGN AMPP AMPN chop rst ccia
+Xamp VDD VSS IB_OTA SENP SENN VGP VGN AMPP AMPN chop rst OTAP OTAN OTAP OTAN ccia_core
 Xdac VDD VSS VGP VGN VDACL VDACH sign mag0 mag1 mag2 mag3 mag4 mag5 mag6 dac
 Xdemod VDD VSS AMPP AMPN OUTP OUTN track0 track1 track2 track3 otrack pre
 + share0 share1 share2 share3 share4 share5 CMPP CMPN demod
