@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all rtl setup noise layout test typical signoff pending clean release-phases skew field40 field-after field-sweep crossings
 

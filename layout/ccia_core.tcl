@@ -102,7 +102,7 @@ proc shift {rects dx dy} {
 
 proc term {net x0 x1 y {kind fixed}} {lappend ::pending [list $net $x0 $x1 $y $kind]}
 
-# stub positions for one device's terminals, at least 0.75 um apart
+# stub positions for one device's terminals, at least 0.7 um apart
 proc slots {right} {
     set taken {}
     set order [concat [lsearch -all -inline -index 4 $::pending fixed] [lsearch -all -inline -index 4 $::pending m3] [lsort -real -index 1 [lsearch -all -inline -index 4 $::pending extend]]]
@@ -125,7 +125,7 @@ proc slots {right} {
     set ::cursor [expr {$right + $::gap}]
 }
 
-# ring tap at the top-left corner of a guard ring
+# ring tap at the lower left corner of a guard ring
 proc ring_tap {net taps} {
     set left [lindex [lsort -real -index 0 $taps] 0]
     set bottom [lindex [lsort -real -index 1 $taps] 0]

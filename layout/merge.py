@@ -6,7 +6,10 @@ Usage: merge.py EXTRACTED SCHEMATIC OUT
   become one instance written as the schematic writes that device: the width of one copy, nf
   fingers to a copy and m copies. Each copy then takes the mismatch draw of the schematic's
   copy, where m copies of a single finger would draw for the finger alone, and every size
-  stays inside the kit's bins. Dummies, which the schematic lacks, take nf.
+  stays inside the kit's bins.
+- A dummy with its gate, source and drain on one net carries no current, and Magic gives it
+  the whole shared diffusion of its row. Its junction areas and perimeters go to a device with
+  a source or drain on that net and the same bulk, and the dummy is dropped.
 - Parallel capacitor units of one size become one instance with m, as in the schematic.
 - A chain of resistor segments joined only to each other becomes one resistor of their summed
   length. The segments' own contact resistance (under 1 % of each resistor) is then counted
@@ -59,6 +62,19 @@ def transistors(lines, forms):
         key = (model, pair, gate.lower(), bulk.lower(), values["w"], values["l"])
         groups.setdefault(key, {"nets": (drain, gate, source, bulk), "params": []})
         groups[key]["params"].append(values)
+    dummies = [key for key in groups if key[1][0] == key[1][1] == key[2]]
+    for key in dummies:
+        junction = {name: sum(spice_float(p.get(name, "0")) for p in groups[key]["params"])
+                    for name in ("ad", "as", "pd", "ps")}
+        net = key[2]
+        host = next((k for k in groups if k not in dummies and k[3] == key[3] and net in k[1]), None)
+        if host is None:
+            continue
+        del groups[key]
+        first = groups[host]["params"][0]
+        side = ("as", "ps") if groups[host]["nets"][2].lower() == net else ("ad", "pd")
+        first[side[0]] = str(spice_float(first.get(side[0], "0")) + junction["ad"] + junction["as"])
+        first[side[1]] = str(spice_float(first.get(side[1], "0")) + junction["pd"] + junction["ps"])
     out = []
     for index, (key, group) in enumerate(groups.items()):
         count = len(group["params"])

@@ -27,6 +27,13 @@ def test_fingers_take_the_schematic_form():
     assert "w=10 l=0.5 nf=1 m=3" in copies[0]
 
 
+def test_shorted_dummy_leaves_its_junction_on_its_net():
+    out, _ = reduced()
+    pair = [line for line in out if " VGP " in line and "pfet" in line][0]
+    assert not any(line.split()[1:4] == ["tail"] * 3 for line in out if line.startswith("X"))
+    assert "ad=48.7 " in pair and "pd=360.87 " in pair
+
+
 def test_resistor_chain_and_its_couplings():
     out, _ = reduced()
     resistors = [line for line in out if "res_high_po" in line]

@@ -5,6 +5,7 @@ X1 out VGP tail VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=5.8 ps=40.58 
 X2 vpr vpr qy qy sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
 X3 qy vpr vpr qy sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
 X4 vpr vpr qy qy sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X8 tail tail tail VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=40 ps=300 w=20 l=1
 X5 VDD mid VSS sky130_fd_pr__res_high_po_0p35 l=30
 X6 mid vcm VSS sky130_fd_pr__res_high_po_0p35 l=30
 X7 vcm VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20

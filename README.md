@@ -11,7 +11,7 @@ grounds through a capacitor DAC.
 ```
  testbench: Hall plate model, CLK 16 MHz, RST_N, IREF 10 uA, VDACL/VDACH, 2 pF on each output
 
- plate_bias --> spin_matrix ==> ccia ==================> demod (S&H copies, output T/H) ==> OUTP/OUTN
+ plate_bias --> spin_matrix ==> ccia_core =============> demod (S&H copies, output T/H) ==> OUTP/OUTN
    1 mA          A B C D        CHin  Cin 20p  VG  OTA  CHout            |
                                               ^    Cf 200f                v
                                               |                      comparator
@@ -25,7 +25,7 @@ grounds through a capacitor DAC.
 |---|---|---|
 | plate_bias | ip/plate_bias.spice | 1:100 cascoded PMOS mirror from the 10 uA reference for the plate, bias currents for the OTA and comparator |
 | spin_matrix | ip/spin_matrix.spice | transmission-gate bias sources, NMOS sinks and sense switches for the four phases |
-| ccia | ip/ccia.spice, ip/ota.spice | input chopper, Cin of 100 units of 200 fF, Cf of one unit, folded-cascode OTA with CMFB, bias-controlled pseudo-resistors, reset switches, output chopper |
+| ccia_core | ip/ccia_core.spice, drawn by layout/ccia_core.tcl | input chopper, Cin of 100 units of 200 fF, Cf of one unit, folded-cascode OTA with CMFB, bias-controlled pseudo-resistors, reset switches, output chopper |
 | dac | ip/dac.spice | two arrays of 127 units of 20 fF in binary groups, bottom plates switched between VDACL and VDACH |
 | demod | ip/demod.spice | two differential S&H copies per phase, six share lines that form each decision's difference, the output track-and-hold |
 | comparator | ip/comparator.spice | input polarity swap, PMOS preamp, StrongARM latch, SR latch |
@@ -93,12 +93,16 @@ The project needs these tools on the machine:
   `signoff/pending`.
 - ngspice 45 with the XSPICE code models and Icarus Verilog 13 (`iverilog`, `vvp`, and the
   `ivlng` library that d_cosim loads).
-- The SKY130 PDK under `$PDK_ROOT` (sky130A, its `libs.tech/combined` models).
+- The SKY130 PDK under `$PDK_ROOT` (sky130A, its `libs.tech/combined` models, Magic set-up and
+  device generators, and KLayout layer colours).
+- Magic 8.3, which draws the amplifier core (`make layout`); signoff runs KLayout and Netgen on it.
+  The layout plot in `doc/` needs the `klayout` Python module (`$PYTHON_EXE`).
 - Python 3 with numpy, scipy and pytest, which `make` installs into `build/venv`.
 
 ## Use
 
 ```
+make layout     # draws the amplifier core and makes its extracted netlist
 make typical    # builds the logic, runs the whole circuit at the typical corner and prints its figures
 make test       # builds everything and runs the tests
 ```
@@ -106,18 +110,20 @@ make test       # builds everything and runs the tests
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does
 (`.ci/run`). The longer cases run through `signoff sim` with the variant testbenches of
 `benches/variants/`: `make release-phases`, `make skew`, `make field40` and `make field-after`.
-`make field-sweep` runs the cycle-level model of the loops against a moving field. Their
-recorded results are in `doc/runs/`.
+`make field-sweep` runs the cycle-level model of the loops against a moving field, and
+`make crossings` runs each block's shortest testbench at the crossings of the specification's
+ranges. Their recorded results are in `doc/runs/`. `make doc/layout.png` redraws the layout plot.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | ip/ | one SPICE subcircuit a file, and the top level |
+| layout/ | the Magic script that draws the amplifier core, the reduction of its extracted netlist, the layout plot |
 | rtl/ | the SystemVerilog logic |
 | benches/ | ngspice testbenches, the plate model, the input noise, the variant testbenches, and the script that turns waveforms into figures |
 | measure/ | the ripple extractor, the phase-record measurement and the error against a moving field |
 | model/ | the cycle-level model of the loops' rules, and its moving-field sweep |
-| tests/ | pytest tests, Icarus testbenches (tests/rtl), inputs written here (tests/cases) |
-| signoff/ | the configuration, the locked limits and `signoff/pending` |
+| tests/ | pytest tests, Icarus testbenches (tests/rtl), inputs written here (tests/cases), planted faults (tests/faults) |
+| signoff/ | the configurations (the whole circuit, and the drawn core alone), the locked limits and `signoff/pending` |
 | doc/ | the design review, notes on design failures, recorded runs |
