@@ -480,7 +480,8 @@ and QY.
 
 The first tracks of the signal row's channel are the array's nets, with VSS between the two
 virtual grounds and VDD above them. A coupling from a virtual ground to an output adds to Cf, where 1 fF is 0.5 % of the
-gain, and when an output track ran two tracks from a virtual ground the gain fell to 80.
+gain. In one drawing an output track ran two tracks from a virtual ground, and the core
+testbench of ``signoff/ccia.toml`` gave a gain of 80.
 
 Signoff extracts the GDS with capacitance only (``signoff extract``), and ``layout/merge.py``
 turns its 511 transistor fingers, 266 capacitor units and 26 resistor segments into the

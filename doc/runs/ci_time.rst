@@ -99,9 +99,9 @@ On 2 cores
 ----------
 
 signoff keeps one run on each core, so on 2 cores the sign-off run takes about half its CPU time:
-33 minutes on this machine, where the build and the tests add about 2. The review machine spent
+33 minutes on this machine for commit 89cb317, where the build and the tests add about 2. The review machine spent
 352 core-minutes of user time on the CI of 3815de2, about 2.2 times the 162 minutes of user time
-of its sign-off run here, which puts this commit at about 70 minutes on 2 cores of that machine
+of its sign-off run here, which put commit 89cb317 at about 70 minutes on 2 cores of that machine
 and 98 minutes on a machine three times slower than this one. The longest single run, the moving-field testbench, takes 265 s here, 13 minutes at
 three times slower, against signoff's 30-minute time-out; the whole-circuit testbenches have
 ``minutes = 45``.
@@ -141,3 +141,79 @@ whose ``init`` set ``xtrtol=1``.
      - 0.001 %
 
 They agree within the 2 uV and 0.2 % that a setting that cuts time points must keep.
+
+With the drawn amplifier
+------------------------
+
+Once the amplifier was drawn, every testbench that holds it simulated its extracted netlist, and
+the offset testbench's quad searches gained one step. Two more pairs were run in the same way on
+2026-12-21, with fresh clones of 3815de2 and of the new design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 3815de2: CPU time (wall)
+     - Newer commit: CPU time (wall)
+     - Ratio
+   * - third, against bf3bc16
+     - 8372 s (39.0 min)
+     - 4671 s (20.0 min)
+     - 0.558
+   * - fourth, against the commit before this one
+     - 9286 s (43.7 min)
+     - 3821 s (16.5 min)
+     - 0.412
+
+The third pair missed the 0.5 cap. Between the two, the reduction of the extracted netlist
+dropped the seven shorted dummies, which Magic had given the whole shared diffusion of their rows
+(``layout/merge.py`` moves it to a device on the same net). That saves about 6 % of a loop run,
+measured on single runs at tt, so most of the difference between the pairs is the machine's own
+spread: the old commit's loop runs took 6402 s in the third pair and 6089 s in the fourth, the new
+ones 2152 s and 1476 s. A single loop run at tt with nominal devices, started beside the same run
+on the schematic netlists, took 7 to 30 % longer on the extracted netlist in five such pairs.
+Run times of the fourth pair, summed for each testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - 3815de2: runs, summed time
+     - new: runs, summed time
+   * - loop
+     - 12, 6089 s
+     - 12, 1476 s
+   * - track
+     - 4, 1508 s
+     - 4, 504 s
+   * - split
+     - 1, 511 s
+     - 1, 145 s
+   * - field
+     - none
+     - 1, 294 s
+   * - offset
+     - none
+     - 40, 592 s
+   * - decide
+     - 4, 521 s
+     - 4, 192 s
+   * - startup
+     - 4, 321 s
+     - 4, 167 s
+   * - edge
+     - 4, 309 s
+     - 4, 185 s
+   * - held and stability
+     - 16 and 4, 70 s
+     - 16 and 4, 83 s
+   * - all
+     - 9329 s
+     - 3639 s
+
+The planted fault's rerun (the startup testbench at four corners) took 60 s of the new run's wall
+time. The longest single run was the moving-field testbench at 294 s, far inside half of its time-out
+(45 minutes, as for every whole-circuit testbench) on this machine, and 15 minutes at three
+times slower. The drawn core's own configuration,
+``signoff/ccia.toml``, takes about 100 s of CPU time (both DRCs, LVS, extraction, the core
+testbench at four corners and the planted layout fault).

@@ -13,8 +13,10 @@ testbench was run once at three of them with ``make crossings`` on 2026-12-21:
 
 The configuration is ``benches/variants/crossings.toml``. It includes the locked limits, adds the
 two passive corners and copies the project's own rows for these testbenches with the sign-off's
-bounds. Every run used the schematic netlists (no layout is drawn yet) on the design of this
-commit, one ngspice thread a run and at most three runs at a time.
+bounds. The recorded runs below simulate the amplifier from its extracted netlist and every other
+block from its schematic, one ngspice thread a run and at most three runs at a time. The
+selection sweep that chose the temperature and supply for each pairing ran earlier the same day
+on the schematic netlists alone, before the amplifier was drawn.
 
 Testbenches
 -----------
@@ -129,7 +131,7 @@ Results
    * - Plate current (mA)
      - 0.95 to 1.05
      - 0.994
-     - 1.006
+     - 1.005
      - 0.992 (-40 C, 1.62 V)
      - 1.011 (125 C, 1.98 V)
    * - Start-up settling (us)
@@ -140,64 +142,64 @@ Results
      - 13.1 (125 C, 1.98 V)
    * - Bandwidth, choppers held (kHz)
      - at least 40
-     - 1705
-     - 1213
-     - 1184 (125 C, 1.62 V)
-     - 1684 (-40 C, 1.98 V)
+     - 1537
+     - 1077
+     - 1046 (125 C, 1.62 V)
+     - 1517 (-40 C, 1.98 V)
    * - Phase margin, differential (deg)
      - at least 60
-     - 94.9
-     - 94.2
-     - 93.7 (125 C, 1.62 V)
-     - 94.2 (-40 C, 1.98 V)
+     - 94.1
+     - 93.3
+     - 92.8 (125 C, 1.62 V)
+     - 93.5 (-40 C, 1.98 V)
    * - Phase margin, common mode (deg)
      - at least 45
-     - 59.8
-     - 55.0
-     - 49.7 (125 C, 1.62 V)
-     - 61.7 (-40 C, 1.98 V)
+     - 59.3
+     - 51.0
+     - 45.7 (125 C, 1.62 V)
+     - 62.1 (-40 C, 1.98 V)
    * - OTA tail source-drain voltage (mV)
      - at least 150
-     - 478
+     - 477
      - 604
      - 485 (125 C, 1.62 V)
-     - 595 (-40 C, 1.98 V)
+     - 594 (-40 C, 1.98 V)
    * - OTA output DC difference, three samples (mV)
      - at most 2
-     - 0.89
-     - 0.91
-     - 1.08 (125 C, 1.62 V)
-     - 0.86 (-40 C, 1.98 V)
+     - 0.63
+     - 0.60
+     - 0.61 (125 C, 1.62 V)
+     - 0.61 (-40 C, 1.98 V)
    * - Input-referred noise at 10 kHz, .noise estimate (nV/rtHz)
      - at most 30 at tt
-     - 15.5
-     - 21.3
-     - 26.7 (125 C, 1.62 V)
-     - 16.0 (-40 C, 1.98 V)
+     - 15.9
+     - 22.0
+     - 27.1 (125 C, 1.62 V)
+     - 16.4 (-40 C, 1.98 V)
    * - OTA output difference in clocks 0 and 1 (mV)
      - at most 400
-     - 142.0
-     - 141.7
-     - 146.3 (-40 C, 1.62 V)
-     - 146.1 (-40 C, 1.62 V)
+     - 151.3
+     - 154.3
+     - 161.3 (-40 C, 1.62 V)
+     - 158.4 (-40 C, 1.62 V)
    * - Virtual-ground difference in clocks 0 and 1 (mV)
      - at most 30
-     - 2.86
-     - 1.98
-     - 2.64 (-40 C, 1.62 V)
-     - 2.34 (-40 C, 1.62 V)
+     - 3.27
+     - 2.33
+     - 2.61 (-40 C, 1.62 V)
+     - 3.31 (-40 C, 1.62 V)
    * - Wrong decisions
      - 0
      - 0 of 56
      - 0 of 56
      - 0 of 56 (125 C, 1.62 V)
-     - 0 of 56 (125 C, 1.62 V)
+     - 0 of 56 (125 C, 1.62 and 1.98 V)
    * - Decision offset, three samples (uV)
      - at most 10
      - 0.5
      - 0.5
      - 0.5 (125 C, 1.62 V)
-     - 0.25 (125 C, 1.62 V)
+     - 0.5 (125 C, 1.98 V), 0.25 (125 C, 1.62 V)
 
 Every row is met at every crossing. The noise row is set at the typical corner only, and its
 figure is given for comparison. The stretch row for bandwidth (100 kHz) is met everywhere as
@@ -209,16 +211,19 @@ could not bracket the threshold of mismatch sample 1. The pair's well is now on 
 "Comparator: preamp pair in triode at ff 125 C with high resistors"), and every figure above is
 from the design with that fix. In the failing case the comparator now decides all 56 decisions
 right, with a decision offset of 0.25 to 0.5 uV and a preamp gain of 7.9 to 8.1. The preamp gain
-over all these runs is 6.1 to 9.2.
+over the first pass and the selection sweep is 6.1 to 9.2.
 
-Of the amplifier's figures, the common-mode phase margin moves most. It is 49.7 deg at ss with
-low passives, 125 C and 1.62 V, where the sign-off's ss_hot (the same but for high passives)
-gives 66.0 deg, and 55.0 deg at ff_hot at 1.62 V against 61.8 deg at 1.98 V. Both cases cross
-near 3 MHz with the demodulator on the outputs.
+Of the amplifier's figures, the common-mode phase margin moves most, and it is the one figure
+that the crossings bring near its row. It is 45.7 deg at ss with low passives, 125 C and 1.62 V,
+0.7 deg above the row, where the sign-off's ss_hot (the same but for high passives) gives
+58.6 deg on the extracted netlist (fourth pair of "CI time"), and 51.0 deg at ff_hot at 1.62 V against 56.8 deg at 1.98 V.
+On the schematic netlists the same two cases gave 49.7 and 55.0 deg, so the drawn amplifier's
+wiring takes about 4 deg. Both cases cross near 3 MHz with the demodulator on the outputs.
 
 The output common mode follows VCM, which is
 0.15 VDD plus 10 uA into 32 kohm of kit resistor, and the two terms no longer offset each other
-here. With nominal devices the held testbench's virtual grounds sit at 0.50 V (ss, low
+here. With nominal devices, in the selection sweep on the schematic netlists, the held
+testbench's virtual grounds sit at 0.50 V (ss, low
 passives, -40 C, 1.62 V) to 0.71 V (ff, high passives, 125 C, 1.98 V), against 0.58 to 0.61 V at
 the sign-off corners. None of these testbenches swings the outputs by the 0.2 V of a 40 mT field.
 
@@ -229,46 +234,6 @@ loops' first steps of 8 LSB (20 mV at the output) fall at the end of the record.
 Run times
 ---------
 
-Wall time of each run, from its command file to its last file, with three runs at a time on a
-machine of 8 cores that was shared with other work. ``make crossings`` took 7 min 53 s (17 min
-30 s of CPU time), and each of the two selection sweeps about 3.5 minutes. In the last column
-the comparator's runs are those at 1.62 V and, after "and", at 1.98 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench
-     - ss_cold, 1.98 V
-     - ff_hot, 1.62 V
-     - ss, low R and C
-     - ff, high R and C
-   * - held, nominal and three samples (s)
-     - 4.2 to 6.2
-     - 2.5 to 3.8
-     - 3.5 to 4.9
-     - 5.2 to 6.3
-   * - stability (s)
-     - 11.1
-     - 6.1
-     - 7.7
-     - 14.2
-   * - startup (s)
-     - 52.0
-     - 50.3
-     - 63.8
-     - 48.6
-   * - edge (s)
-     - 52.5
-     - 51.7
-     - 61.7
-     - 72.8
-   * - offset, three samples (s)
-     - 15.7 to 20.6
-     - 12.2 to 14.0
-     - 17.6 to 20.0
-     - 12.5 to 14.8 and 15.4 to 18.4
-   * - decide (s)
-     - 53.3
-     - 46.6
-     - 62.2
-     - 44.9 and 52.0
+``make crossings`` took 6 min 48 s of wall time and 13.5 minutes of CPU time, with three runs at
+a time on a machine of 8 cores that was shared with a second simulation. Its longest runs are the
+edge, startup and decide testbenches, about one minute each.

@@ -34,54 +34,65 @@ grounds through a capacitor DAC.
 
 ## Results
 
-The figures below come from `signoff run signoff/tarn_spin.toml`, run on 2026-12-21 on a clone of
-the design of this commit as the second side-by-side pair of `doc/runs/ci_time.rst`. Every block is
-simulated from its SPICE netlist with estimated wire loads; no layout is drawn yet. The loop,
+The amplifier core (ccia_core) is drawn (`layout/ccia_core.tcl`, 812 x 228 um) and passes DRC in
+KLayout and Magic and LVS in `signoff run signoff/ccia.toml`, which gives SIGNOFF PASS. Every
+testbench that holds it simulates its extracted netlist (capacitance only, parallel fingers
+merged). The other blocks have no layout and are simulated from their SPICE netlists with no wire
+loads. The extracted column below comes from `signoff run signoff/tarn_spin.toml`, run on
+2026-12-21 on a clone of the design of this commit as the fourth side-by-side pair of
+`doc/runs/ci_time.rst`. The schematic column comes from `signoff sim signoff/tarn_spin.toml` with
+`--schematic` on the same design and day, for the testbenches that hold the amplifier. The loop,
 split, track and moving-field testbenches carry the amplifier's input noise. Rows with mismatch
 ran three fixed-seed samples at each corner (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 125 C,
-ff 1.98 V 125 C). The worst value over corners and samples is given, and "tt" marks rows that the
-specification sets at the typical corner.
+ff 1.98 V 125 C). The worst value over corners and samples is given with where it fell, and "tt"
+marks rows that the specification sets at the typical corner.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Extracted | Schematic |
 |---|---|---|---|
-| Ripple at f_spin, input-referred, eight cycles after convergence | at most 100 uV | 37.8 uV | ss_cold, sample 2 |
-| Ripple at 2 f_spin, input-referred, eight cycles after convergence | at most 100 uV | 30.5 uV | ff_hot, sample 3 |
-| DC offset, zero field, input-referred | at most 50 uV | 6.05 uV | ss_cold, sample 3 |
-| Convergence from power-up | at most 40 cycles | 12 cycles | tt sample 1, ff_hot samples 1 and 2 |
-| Ripple with a 10 mT field, larger line (tt) | at most 100 uV | 18.5 uV | tt |
-| Ripple with a 10 mT field, larger line | at most 100 uV | 31.0 uV | ff_hot |
-| Gain | 94 to 106 V/V | 99.71 to 100.11 V/V | ss_hot to tt |
-| Supply current, plate included (tt) | at most 3.2 mA | 2.25 mA | tt |
-| Bandwidth, choppers held | at least 40 kHz | 1096 kHz | ss_hot |
-| Input-referred noise at 10 kHz, .noise estimate (tt) | at most 30 nV/rtHz | 17.2 nV/rtHz | tt |
-| Phase margin, differential loop | at least 60 deg | 94.1 deg | ff_hot |
-| Phase margin, common-mode loop | at least 45 deg | 61.8 deg | ff_hot |
-| Plate current | 0.95 to 1.05 mA | 0.992 to 1.011 mA | ss_cold to ff_hot |
-| Start-up settling | at most 20 us | 13.1 us | ss_cold |
+| Ripple at f_spin, input-referred, eight cycles after convergence | at most 100 uV | 31.0 uV (tt, sample 1) | 37.8 uV (ss_cold, sample 2) |
+| Ripple at 2 f_spin, input-referred, eight cycles after convergence | at most 100 uV | 27.8 uV (ss_cold, sample 3) | 31.1 uV (ff_hot, sample 3) |
+| DC offset, zero field, input-referred | at most 50 uV | 7.71 uV (tt, sample 1) | 6.14 uV (ss_cold, sample 3) |
+| Convergence from power-up | at most 40 cycles | 12 cycles | 12 cycles |
+| Ripple with a 10 mT field, larger line (tt) | at most 100 uV | 28.7 uV | 18.5 uV |
+| Ripple with a 10 mT field, larger line | at most 100 uV | 28.7 uV (tt) | 30.9 uV (ff_hot) |
+| Gain | 94 to 106 V/V | 98.32 to 99.02 V/V | 99.78 to 100.14 V/V |
+| Supply current, plate included (tt) | at most 3.2 mA | 2.25 mA | 2.25 mA |
+| Bandwidth, choppers held | at least 40 kHz | 990 kHz (ss_hot) | 1132 kHz (ss_hot) |
+| Input-referred noise at 10 kHz, .noise estimate (tt) | at most 30 nV/rtHz | 17.7 nV/rtHz | 17.2 nV/rtHz |
+| Phase margin, differential loop | at least 60 deg | 93.2 deg (ff_hot) | 94.3 deg (ff_hot) |
+| Phase margin, common-mode loop | at least 45 deg | 56.8 deg (ff_hot) | 62.0 deg (ff_hot) |
+| Plate current | 0.95 to 1.05 mA | 0.992 to 1.011 mA | 0.992 to 1.011 mA |
+| Start-up settling | at most 20 us | 13.1 us (ss_cold) | 13.1 us (ss_cold) |
 
-The stretch rows at the typical corner gave 35.1 uV at f_spin (missed by 5.1 uV in sample 1; the
-other samples 17.2 and 18.5 uV), 25.5 uV at 2 f_spin (met in all three samples; 9.4 and 13.8 uV in
-the others) and 1448 kHz of bandwidth. In sample 1 the common level c1 + c2 locked about 3 LSB high, and the filter after the
-lock walks it back by 1 LSB every few cycles, so the counters still move in the ripple window.
+The extracted gain is about 1.2 % below the schematic's, because the wiring adds about 4 fF to
+each Cf of 200 fF and only 72 fF to each Cin of 20 pF (see "Layout of the amplifier" in
+`doc/design.rst`). The stretch rows at the typical corner, on the extracted netlist, gave
+31.0 uV at f_spin (missed by 1.0 uV in sample 1; 13.4 uV in another), 15.4 uV at 2 f_spin (met
+in all three samples) and 1296 kHz of bandwidth. On the schematic they gave 35.6, 23.3 uV and
+1503 kHz.
 
 The project's own rows, all met:
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Extracted | Schematic |
 |---|---|---|---|
-| Comparator decision offset, input-referred, both swap states | at most 10 uV | 1 uV | ff_hot, sample 2 (ten samples a corner) |
-| Wrong decisions from held values against 10 and 40 mT | 0 | 0 of 56 | tt |
-| Settled OTA output difference, choppers held | at most 2 mV | 0.88 mV | tt, sample 1 |
-| OTA tail source-drain voltage | at least 150 mV | 227 mV | ss_cold |
-| Split offsets (+1, -1, 0, 0) mV, ripple at f_spin and 2 f_spin | at most 100 uV | 26.6 and 0.77 uV | tt |
-| OTA output difference in clocks 0 and 1 of a phase | at most 400 mV | 145 mV | ss_cold |
-| Virtual-ground difference in clocks 0 and 1 of a phase | at most 30 mV | 3.08 mV | ss_cold |
-| Power-up into a 40 mT sine at 10 kHz, worst eight cycles of the error | at most 100 uV | 31.0 uV | tt |
+| Comparator decision offset, input-referred, both swap states | at most 10 uV | 0.5 uV (tt, sample 2; ten samples a corner) | same testbench, no amplifier |
+| Wrong decisions from held values against 10 and 40 mT | 0 | 0 of 56 | same testbench, no amplifier |
+| Settled OTA output difference, choppers held | at most 2 mV | 0.62 mV (ss_cold, sample 1) | 0.88 mV (tt, sample 1) |
+| OTA tail source-drain voltage | at least 150 mV | 225 mV (ss_cold) | 227 mV (ss_cold) |
+| Split offsets (+1, -1, 0, 0) mV, ripple at f_spin and 2 f_spin | at most 100 uV | 17.7 and 4.29 uV | 26.7 and 1.26 uV |
+| OTA output difference in clocks 0 and 1 of a phase | at most 400 mV | 165 mV (ff_hot) | 147 mV (ss_cold) |
+| Virtual-ground difference in clocks 0 and 1 of a phase | at most 30 mV | 3.34 mV (ss_cold) | 2.26 mV (ss_cold) |
+| Power-up into a 40 mT sine at 10 kHz, worst eight cycles of the error | at most 100 uV | 22.3 uV (tt) | 30.7 uV (tt) |
+| Core alone (`signoff/ccia.toml`): gain at 10 kHz, choppers held | 94 to 106 V/V | 98.35 to 98.71 V/V | 99.56 to 99.69 V/V |
+| Core alone: bandwidth, choppers held | at least 40 kHz | 1112 kHz (ss_hot) | 1283 kHz (ss_hot) |
 
-The preamp's own offset, which the decision-offset testbench prints beside its row, is 0.02 to
-0.82 mV over the ten samples at each corner (0.40 mV rms at tt); the comparator's swap cancels it
-in the loops' average. The design review in `doc/design_review.rst` says which finding each row
-covers. The model, the logic's own bench and flow, the ccia layout, the planted faults and the
-datasheet are not built yet, and `signoff/pending` lists them with every row that they leave open.
+The loops' ripple figures carry the input noise, so two netlists that differ slightly give
+different draws, and the differences between the two columns in those rows are mostly that.
+The crossings of the specification's ranges (`doc/runs/crossings.rst`) meet every row as well;
+the closest is the common-mode phase margin, 45.7 deg at ss with low passives, 125 C and 1.62 V.
+The design review in `doc/design_review.rst` says which finding each row covers. The model, the
+logic's own bench and flow, two of the planted faults and the datasheet are not built yet, and
+`signoff/pending` lists them with every row that they leave open.
 
 ## Tools
 
