@@ -484,9 +484,11 @@ gain. In one drawing an output track ran two tracks from a virtual ground, and t
 testbench of ``signoff/ccia.toml`` gave a gain of 80.
 
 Signoff extracts the GDS with capacitance only (``signoff extract``), and ``layout/merge.py``
-turns its 511 transistor fingers, 266 capacitor units and 26 resistor segments into the
-schematic's devices, with nf and m as the schematic writes them. Couplings under 1 fF go to VSS
-except on the virtual grounds. Every testbench that holds the amplifier simulates that netlist,
+turns its 511 transistor fingers, 268 capacitor units and 26 resistor segments into the
+schematic's devices, with nf and m as the schematic writes them. The shorted dummies are dropped
+and their junctions, which Magic gives the whole shared diffusion of their row, go to a device on
+the same net. Couplings under 1 fF go to VSS except on the virtual grounds. The merged netlist has
+one more capacitor than the schematic, the 64 dummy units on VSS. Every testbench that holds the amplifier simulates that netlist,
 and ``signoff/ccia.toml`` checks the core alone (DRC in KLayout and Magic, LVS, and its
 closed-loop gain and bandwidth driven by the plate and loaded by the demodulator).
 
@@ -509,7 +511,7 @@ closed-loop gain and bandwidth driven by the plate and loaded by the demodulator
      - 26 segments
      - 545
    * - merged
-     - 85 (7 of them shorted dummies)
+     - 78
      - 7
      - 5
      - 346
