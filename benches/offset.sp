@@ -92,9 +92,9 @@ let t_copies = t_share - 0.5n
 * A pair search holds its value on V2 and shares V1 - V2 through share0. A quad search holds it
 * on V3 and shares V1 - V4 and V2 - V3 through share3 and share4. Every other copy holds zero,
 * and the pins hold zero before the window, so the phase memory is only a gain on the value.
-* The spans reach at least 4 and 6 mV at the preamp gates at every corner, over five sigma of
-* the preamp's offset. The quad span is twice that, because one mismatch sample puts 3 mV of
-* the comparator's own offset on the gates at the hot corners. Steps of 0.1 and 0.2 mV at the
+* The spans reach at least 4 mV (pair) and 6 mV (quad) at the preamp gates at every corner.
+* Five sigma of the preamp's offset is 2 mV, and one mismatch sample puts 3 mV of the
+* comparator's own offset on the gates at the hot corners. Steps of 0.1 and 0.2 mV at the
 * amplifier output are 0.5 uV of V_os1 and of V_os3 at its input.
 compose swapped values 0 1 0 1
 compose quad values 0 0 1 1

@@ -336,6 +336,29 @@ The amplifier keeps the OTA outputs (DP and DN) apart from the network that they
 and the top level joins them. The stability testbench breaks the differential and common-mode
 loops at that point.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Port of ccia_core
+     - Use
+   * - VDD, VSS
+     - supply
+   * - IB_OTA
+     - 20 uA bias unit from plate_bias, into the core
+   * - INP, INN
+     - plate voltage from the spin matrix
+   * - VGP, VGN
+     - virtual grounds, where the DAC puts its charge
+   * - OUTP, OUTN
+     - chopped output to the demodulator
+   * - chop, rst
+     - chopper phase and amplifier reset from the logic
+   * - DP, DN
+     - OTA outputs
+   * - OP, ON
+     - network side of the outputs (Cf, feedback reset, pseudo-resistors, CMFB sense, output
+       chopper), joined to DP and DN at the top level
+
 OTA
 ~~~
 
@@ -491,6 +514,8 @@ the same net. Couplings under 1 fF go to VSS except on the virtual grounds. The 
 one more capacitor than the schematic, the 64 dummy units on VSS. Every testbench that holds the amplifier simulates that netlist,
 and ``signoff/ccia.toml`` checks the core alone (DRC in KLayout and Magic, LVS, and its
 closed-loop gain and bandwidth driven by the plate and loaded by the demodulator).
+
+The counts below are those of ``make layout`` on this design.
 
 .. list-table::
    :header-rows: 1

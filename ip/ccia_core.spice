@@ -4,6 +4,7 @@
 .subckt ccia_core VDD VSS IB_OTA INP INN VGP VGN OUTP OUTN chop rst DP DN OP ON
 
 * chop driver
+* minimum inverters, as they drive only the NOR inputs
 XI1P chopb chop VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI1N chopb chop VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI2P chopd chopb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -11,6 +12,7 @@ XI2N chopd chopb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122
 * non-overlapping NORs, whose 8 um series PMOS charge the 70 fF of chopper gates in about 250 ps
 XSA1 sa1 chopb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XSA2 straight cross sa1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* 2 um pull-downs, so a falling line crosses mid-rail before the other rises
 XSA3 straight chopb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSA4 straight cross VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSB1 sb1 chopd VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
@@ -19,6 +21,7 @@ XSB3 cross chopd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4
 XSB4 cross straight VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset driver
+* minimum, as the reset switches need no fast edge
 XR1P rstb rst VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XR1N rstb rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR2P rstd rstb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -87,11 +90,13 @@ XNSC NS VCN NSD VSS sky130_fd_pr__nfet_01v8 L=2 W=40 ad=11.6 as=11.6 pd=80.6 ps=
 * XSU feeds VCN about 1 uA, as with no bias current VCN would hold the cascodes off
 XSU VCN VSS VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * NMOS cascode gate
+* 10 uA from half a PMOS unit through the diode XNC and XRN
 XPN VCN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XNC VCN VCN NCS VSS sky130_fd_pr__nfet_01v8 L=2 W=27 ad=7.83 as=7.83 pd=54.6 ps=54.6
 * folding nodes at NCS, 0.23 to 0.27 V, cascodes saturated with outputs 0.2 V low at ss_cold
 XRN NCS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=18.5
 * PMOS cascode gate
+* 10 uA from half an NMOS unit through the diode XPC and XRP
 XNQ VCP IB_OTA VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=12 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XPC VCP VCP PCS VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=27 ad=7.83 as=7.83 pd=54.6 ps=54.6
 * top sources at 0.45 to 0.54 V, intrinsic gain 67 or more (8 at 0.27 V at ff_hot)
@@ -103,6 +108,7 @@ XPV VCM PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20 ad=5.8 as=5.8 pd=40.6 ps
 XR1 VDD VCM VSS sky130_fd_pr__res_high_po W=0.35 L=206.6
 XR2 VCM VSS VSS sky130_fd_pr__res_high_po W=0.35 L=36
 * VCM filter
+* 0.8 pF across the 32 kohm divider
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * tail current source

@@ -217,3 +217,9 @@ time. The longest single run was the moving-field testbench at 294 s, far inside
 times slower. The drawn core's own configuration,
 ``signoff/ccia.toml``, takes about 100 s of CPU time (both DRCs, LVS, extraction, the core
 testbench at four corners and the planted layout fault).
+
+On 2 cores the two sign-off runs of the fourth pair's design take about (3821 + 100) / 2 s, 33
+minutes here, and the build (with ``make layout``) and the tests about 2 more. At three times
+slower that is about 105 minutes, under the 120 minutes that a landing may take, and about 75
+minutes on 2 cores of the review machine (2.2 times slower, as above). On a machine three times
+slower every run stays under 15 minutes, the moving-field run being the longest.

@@ -86,7 +86,9 @@ The project's own rows, all met:
 | Core alone (`signoff/ccia.toml`): gain at 10 kHz, choppers held | 94 to 106 V/V | 98.35 to 98.71 V/V | 99.56 to 99.69 V/V |
 | Core alone: bandwidth, choppers held | at least 40 kHz | 1112 kHz (ss_hot) | 1283 kHz (ss_hot) |
 
-The loops' ripple figures carry the input noise, so two netlists that differ slightly give
+The two rows of the core alone come from `signoff run signoff/ccia.toml` (extracted) and
+`signoff sim signoff/ccia.toml core --schematic`, run on the same design and day. The loops'
+ripple figures carry the input noise, so two netlists that differ slightly give
 different draws, and the differences between the two columns in those rows are mostly that.
 The crossings of the specification's ranges (`doc/runs/crossings.rst`) meet every row as well;
 the closest is the common-mode phase margin, 45.7 deg at ss with low passives, 125 C and 1.62 V.
