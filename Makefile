@@ -6,9 +6,9 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl setup noise layout test typical signoff pending clean release-phases skew field40 field-after field-sweep crossings
+.PHONY: all rtl setup noise gate-offset layout test typical signoff pending clean release-phases skew field40 field-after field-sweep crossings
 
-all: rtl setup noise layout
+all: rtl setup noise gate-offset layout
 
 rtl: build/rtl/tarn_spin_logic
 
@@ -23,6 +23,12 @@ noise: build/noise/noise.txt
 
 build/noise/noise.txt: benches/noise.py $(VENV)/done
 	$(VENV)/bin/python benches/noise.py $@
+
+# the top level of the gate-offset testbench, with a source at a preamp gate
+gate-offset: build/benches/tarn_spin_gate_offset.spice
+
+build/benches/tarn_spin_gate_offset.spice: benches/gate_offset.py ip/tarn_spin.spice ip/comparator.spice $(VENV)/done
+	$(VENV)/bin/python benches/gate_offset.py $@
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -250,7 +250,9 @@ end
 
 * Thresholds are the differences at the amplifier output that flip the decision. Their mean
 * over both swap states, over the gain of 100 and the factor of V_os, is the decision offset.
-* Half their difference at the gates is the comparator's own offset, preamp and latch together.
+* Each one alone is the offset that a single decision carries. At the comparator inputs the
+* offset of a swap state is the threshold of its pair search times the search's slope, with the
+* sign of an input source, and half the difference of the two is the comparator's own offset.
 * The preamp's own offset is where the line of its output against its gates crosses zero.
 * Sharing is given per unit of V_os.
 if failed eq 0
@@ -262,6 +264,14 @@ if failed eq 0
   if offset_quad gt offset_pair
     let offset_all = offset_quad
   end
+  let state_pair = vecmax(abs(threshold[0, 1]))/100/2*1e6
+  let state_quad = vecmax(abs(threshold[2, 3]))/100/4*1e6
+  let state_all = state_pair
+  if state_quad gt state_pair
+    let state_all = state_quad
+  end
+  let straight = -threshold[0]*output_slope[0]*1000
+  let crossed = -threshold[1]*output_slope[1]*1000
   let comparator = abs(threshold[0] - threshold[1])/2*(output_slope[0] + output_slope[1])/2*1000
   let preamp_gain = (pn*pxy - px*py)/(pn*pxx - px*px)
   let preamp = abs((py - preamp_gain*px)/pn/preamp_gain)*1000
@@ -270,6 +280,9 @@ if failed eq 0
   echo "offset_pair_uv = $&offset_pair"
   echo "offset_quad_uv = $&offset_quad"
   echo "offset_uv = $&offset_all"
+  echo "state_offset_uv = $&state_all"
+  echo "straight_offset_mv = $&straight"
+  echo "crossed_offset_mv = $&crossed"
   echo "comparator_offset_mv = $&comparator"
   echo "preamp_offset_mv = $&preamp"
   echo "preamp_gain = $&preamp_gain"
