@@ -4,7 +4,7 @@ tarn-spin gate-offset testbench: the loop testbench with the comparator's offset
 * left out, because it would dither the decisions through the band that the offset leaves.
 * No plate offset is exactly zero. With o3 = 0 the transient needed about twelve Newton
 * iterations a time point instead of three and ran four times as long.
-.param gate_offset=-5.67m
+.param gate_offset=-2.1m
 .param o1={gate_offset < 0 ? 0.85m : -0.60m}
 .param o2={gate_offset < 0 ? -0.70m : 1.00m}
 .param o3={gate_offset < 0 ? 0.05m : 0.08m}

@@ -253,8 +253,8 @@ end
 * Each one alone is the offset that a single decision carries. At the comparator inputs the
 * offset of a swap state is the threshold of its pair search times the search's slope, with the
 * sign of an input source, and half the difference of the two is the comparator's own offset.
-* The preamp's own offset is where the line of its output against its gates crosses zero.
-* Sharing is given per unit of V_os.
+* The preamp's own offset is where the line of its first stage's output against its gates
+* crosses zero. Sharing is given per unit of V_os.
 if failed eq 0
   let held_slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
   let output_slope = (n*suy - su*sy)/(n*suu - su*su)

@@ -104,8 +104,11 @@ F the same sum picks up four times the field's change over a phase, which is wha
 follow a moving field before.
 
 The comparator's input polarity is swapped every second cycle, in phase 3, and the logic inverts
-the swapped decisions. Its offset therefore enters half the decisions with each sign and cancels
-in the loops' average.
+the swapped decisions. Its offset therefore enters half the decisions with each sign, and its
+mean cancels. Each decision still carries all of it, though, and while a loop's residual lies
+within that offset the loop's decisions follow the swap and not the residual, so the counters
+can stop anywhere in the band. The comparator's two-stage preamp keeps the band small (see
+"Comparator").
 
 Loops
 -----
@@ -560,3 +563,136 @@ phase memory couples the decisions").
 
 The output track-and-hold follows the amplifier from clock 12 to mid-clock 15 through low-threshold
 transmission gates into the 2 pF pin load and a 0.25 pF internal hold.
+
+Comparator
+~~~~~~~~~~
+
+The comparator (cell comparator) takes the sign of CMPP - CMPN at each latch pulse. The inputs
+pass a polarity swap of four low-threshold NMOS switches, which the logic turns over every
+second cycle (see "Decisions"), and then two resistively loaded stages of low-threshold PMOS
+pairs. A StrongARM latch with a PMOS input pair decides on the second stage's outputs, and an SR
+latch of NAND gates holds the result for the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Current
+     - Gain
+   * - first preamp stage
+     - XMPP, XMPN, 600/1 in 24 fingers, well on VDD; 25 kohm loads
+     - 20 uA a side
+     - 6.4 to 6.9 (ff_hot), 7.3 to 7.9 (tt)
+   * - second preamp stage
+     - XMQP, XMQN, 96/1 in 4 fingers, well on VDD; 25 kohm loads
+     - 20 uA a side
+     - 6.4 (ff_hot) to 8.6 (ss_cold)
+   * - latch
+     - StrongARM, input pair XML1 and XML2 96/0.35, narrow and wide tails
+     - from the supply while it decides
+     -
+
+Both stages sit at about 0.5 V, so the latch pair has over 1 V of gate drive and decides within
+a nanosecond at every corner. That gate drive also gives the latch a gain near one before its
+NMOS regeneration pair (4/0.15) turns on, so the latch alone has about 10 mV of offset at its
+inputs at ff_hot. The second stage is there to divide it. The first stage's pair is sized for
+the least offset referred to the amplifier input, which is reached when its gate capacitance
+equals the held capacitance that it shares with (see "Comparator: each decision still carries
+the offset"), and it sets most of what is left. The comparator draws 101 uA at tt and 109 uA
+at ff_hot when idle.
+
+The offset budget below gives each group's share of the offset at the comparator inputs, one
+sigma. Each share is the threshold's sensitivity to that device's threshold voltage (or to its
+resistance), found on the comparator alone, times the kit's mismatch for the device's area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - first-stage pair
+     - 0.58 mV
+     - 0.58 mV
+     - 0.59 mV
+     - 0.58 mV
+   * - first-stage loads
+     - 0.13 mV
+     - 0.12 mV
+     - 0.14 mV
+     - 0.15 mV
+   * - second-stage pair and loads
+     - 0.19 mV
+     - 0.17 mV
+     - 0.18 mV
+     - 0.21 mV
+   * - latch
+     - 0.09 mV
+     - 0.05 mV
+     - 0.08 mV
+     - 0.27 mV
+   * - total
+     - 0.63 mV
+     - 0.62 mV
+     - 0.64 mV
+     - 0.69 mV
+
+The swap turns this offset over every second cycle. The mean over the two swap states cancels,
+and the decision-offset testbench holds it within 10 uV of V_os at the amplifier input (row
+decision_offset). A single decision carries the whole offset, which for a decision on two held
+values is about 27 uV of V_os1 for each mV at the comparator inputs at ff_hot, and for one on
+four held values about 19 uV of V_os3. The same testbench prints it for each swap state
+(straight_offset_mv and crossed_offset_mv), and the rows comparator_offset_straight and
+comparator_offset_crossed hold the mean plus and minus 3 sigma over ten samples within 2.1 mV,
+3 sigma of the ff_hot estimate above. Over 20 samples at ff_hot the measured offset is 0.48 mV
+rms, and the largest single-decision offset referred to the amplifier input is 23.8 uV.
+
+The gate-offset testbench puts 2.1 mV in series with the gate of XMPP, after the swap, in a copy
+of the comparator that ``benches/gate_offset.py`` writes, and runs the loop testbench at ff_hot
+with nominal devices and no input noise, once with each sign and its own plate offsets (rows
+gate_offset_ripple_fspin, gate_offset_ripple_2fspin and gate_offset_convergence). Noise is left
+out, because it would dither the decisions through the band.
+The sign-off runs it at ff_hot. Once, on the design of this commit, it ran at every corner
+(``signoff sim signoff/tarn_spin.toml gate_offset --corner tt,ss_cold,ss_hot,ff_hot``, extracted
+amplifier):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate source
+     - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - -2.1 mV
+     - ripple at f_spin, 2 f_spin (uV)
+     - 19.7, 5.2
+     - 13.1, 23.8
+     - 11.0, 24.2
+     - 31.2, 1.2
+   * - -2.1 mV
+     - convergence (cycles)
+     - 8
+     - 8
+     - 8
+     - 10
+   * - +2.1 mV
+     - ripple at f_spin, 2 f_spin (uV)
+     - 45.0, 12.7
+     - 11.4, 16.1
+     - 12.5, 14.7
+     - 68.8, 25.1
+   * - +2.1 mV
+     - convergence (cycles)
+     - 11
+     - 8
+     - 8
+     - 9
+
+The offset budget and the idle current come from scratch decks of the comparator alone (see the
+runs of "Comparator: the offset of each decision left the loops a dead band"), and the 20
+samples from ``signoff sim signoff/tarn_spin.toml offset --corner ff_hot --samples 20``.

@@ -239,3 +239,9 @@ through moving fields and noise. The rows keep the numbering of that review.
      - serious
      - Each step of the work records its side-by-side ratio.
      - ``doc/runs/ci_time.rst``.
+   * - R12
+     - Each decision carries the comparator's whole offset, so the counters stop in a band;
+       5.67 mV at ff_hot left 162 uV at f_spin.
+     - serious
+     - A second preamp stage (0.69 mV sigma).
+     - ``gate_offset`` and ``comparator_offset`` rows.

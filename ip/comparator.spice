@@ -1,78 +1,72 @@
-* comparator: input chopper, resistively loaded PMOS preamp, StrongARM latch and SR latch
+* comparator: input swap, two-stage PMOS preamp, StrongARM latch and SR latch
 
 .subckt comparator VDD VSS IB_CMP CMPP CMPN latch swap DOUT
 
-* bias from IB_CMP
-* long NMOS diode, about 0.7 V at 10 uA, well below VDD - 0.5 V
+* bias
+* long diode, about 0.7 V at 10 uA
 XMN0 IB_CMP IB_CMP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 copy for the PMOS reference
 XMN1 pref IB_CMP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low threshold, so the tail keeps 0.3 V of drain room at ss, 1.62 V, input 0.7 V
+* low threshold, 0.3 V of tail room at ss_cold and 1.62 V
 XMP0 pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* tail, four units for 40 uA
+* four units, 40 uA a stage
 XMP1 tail pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=4
+XMP2 tail2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=4
 
 * swap driver
-* minimum inverters, two switch gates each
 XMW1 straight swap VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2 straight swap VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMW3 crossed straight VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW4 crossed straight VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input chopper
-* Swap high crosses the inputs and inverts DOUT, and the logic inverts it back, so the preamp and
-* latch offsets alternate in sign. swap moves only between decisions and needs no non-overlap.
-* 2 um low-threshold switches settle the gates in a few ns with little junction capacitance
+* input swap
+* swap moves only between decisions, so the switches need no non-overlap
+* low threshold, settle the gates in a few ns with little junction
 XCH1 CMPP straight gatep VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCH2 CMPN straight gaten VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCH3 CMPP crossed gaten VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCH4 CMPN crossed gatep VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preamp pair
-* 600 um2 a device gives about 0.5 mV of offset (Avt 10.9 mV um)
-* The well is on VDD. With it on the tail, the pair needed only 0.15 V of Vsg at ff 125 C, and
-* with high resistors the loads left it 0.1 V of Vsd, in triode with a gain of 3.
+* first preamp stage
+* 600 um2 a device for 0.58 mV sigma; well on VDD keeps the pair out of triode at ff 125 C
 XMPP outm gatep tail VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
 XMPN outp gaten tail VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=24 ad=87 as=94.25 pd=607 ps=657.5
-
-* preamp loads
-* 25 kohm at 20 uA for a 0.5 V output and a gain near 8, 150 um2 for 0.1 mV of mismatch
+* 25 kohm for 0.5 V out and a gain near 7; 150 um2 for 0.15 mV sigma
 XRP outp VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
 XRM outm VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
 
-* StrongARM latch, PMOS input, evaluates while latch is high
-* On the 0.5 V preamp output a PMOS pair has over 1 V of gate drive, where a low-threshold NMOS
-* pair would sit in weak inversion and take nanoseconds to decide.
-XML1 set_side outm stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-XML2 reset_side outp stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-* tail switches
-* The narrow switch opens first and keeps the pair's overdrive low while the decision forms, which
-* keeps the latch offset down. The wide one joins two gate delays after the reset for the swing.
+* second preamp stage
+* 96 um2 a device, 0.2 mV sigma at the inputs after the first stage
+XMQP out2m outp tail2 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
+XMQN out2p outm tail2 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
+* first stage's loads, so the latch sits at the same 0.5 V
+XRP2 out2p VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
+XRM2 out2m VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
+
+* StrongARM latch
+* over 1 V of gate drive on the 0.5 V preamp outputs
+XML1 set_side out2m stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+XML2 reset_side out2p stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* narrow tail first for a low overdrive, wide one two gate delays after the reset
 XML0 stail latchb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XML11 stail lateb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* regeneration
-* low threshold, so the latch still regenerates at ss_cold and 1.62 V
+* low threshold, regenerates at ss_cold and 1.62 V
 XML3 set reset set_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML4 reset set reset_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML5 set reset VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML6 reset set VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * neutralising devices
-* A rising inner node couples into the opposite output through the gate of XML3 or XML4 and would
-* start the race the wrong way. A copy of that device from each inner node to its own output
-* cancels the coupling.
+* copies of XML3 and XML4 cancel the gate coupling that would start the race the wrong way
 XML12 set_side set set_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML13 reset_side reset reset_side VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reset to VSS
-* Released two gate delays after the narrow tail opens, so the pair draws its channel charge
-* through these devices and not from the inner nodes.
+* resets
+* released after the narrow tail opens, so the pair's channel charge comes through them
 XML7 set clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML8 reset clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML9 set_side clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML10 reset_side clkb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch output buffers
-* Each output drives one inverter, so the SR state never loads set and reset unequally.
-* That asymmetry showed as 0.2 mV of hysteresis at the input.
+* one inverter on each output, so the SR state loads set and reset alike
 XMB1 setb set VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 setb set VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMB3 resetb reset VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,6 +108,8 @@ C_wire_gatep gatep VSS 10f
 C_wire_gaten gaten VSS 10f
 C_wire_outp outp VSS 10f
 C_wire_outm outm VSS 10f
+C_wire_out2p out2p VSS 10f
+C_wire_out2m out2m VSS 10f
 C_wire_set set VSS 5f
 C_wire_reset reset VSS 5f
 C_wire_latchb latchb VSS 5f

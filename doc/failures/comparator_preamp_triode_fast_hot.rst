@@ -60,8 +60,8 @@ held V_os3 (0.40 and 0.57 before), at ff_hot 0.42 and 0.59, and at ss_cold 0.47 
 Note that sample 1 still carries a large comparator offset at the hot corners. At ff_hot its quad
 threshold lies at 25.5 mV at the amplifier output (24.5 mV before), just inside the
 decision-offset testbench's span of 25.6 mV, and at ff_hot at 1.62 V at 23.1 mV (20.9 mV before).
-That offset is not the preamp pair's, which stays at 0.31 mV in that sample, and we have not
-traced it to a device yet.
+That offset is not the preamp pair's, which stays at 0.31 mV in that sample. It is the latch's
+(see "Comparator: the offset of each decision left the loops a dead band").
 
 Runs
 ----

@@ -28,7 +28,7 @@ grounds through a capacitor DAC.
 | ccia_core | ip/ccia_core.spice, drawn by layout/ccia_core.tcl | input chopper, Cin of 100 units of 200 fF, Cf of one unit, folded-cascode OTA with CMFB, bias-controlled pseudo-resistors, reset switches, output chopper |
 | dac | ip/dac.spice | two arrays of 127 units of 20 fF in binary groups, bottom plates switched between VDACL and VDACH |
 | demod | ip/demod.spice | two differential S&H copies per phase, six share lines that form each decision's difference, the output track-and-hold |
-| comparator | ip/comparator.spice | input polarity swap, PMOS preamp, StrongARM latch, SR latch |
+| comparator | ip/comparator.spice | input polarity swap, two-stage PMOS preamp, StrongARM latch, SR latch |
 | logic | rtl/*.sv | sequencer, decision plans, three counters with the gear shift, slope-free settling, lock and two-decision filter, per-phase DAC code, comparator swap |
 | top level | ip/tarn_spin.spice | the six blocks and the logic, which runs in Icarus through ngspice's d_cosim |
 
