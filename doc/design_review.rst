@@ -226,8 +226,8 @@ through moving fields and noise. The rows keep the numbering of that review.
      - serious
      - The decision-offset testbench drives held values through the demodulator's sharing
        into the comparator and prints the offset referred to the amplifier input, averaged over
-       both swap states, with the preamp's own offset beside it. The sharing stays at 0.42 or
-       more for two held values and 0.59 or more for four.
+       both swap states, with the first preamp stage's own offset beside it. The sharing stays
+       at 0.42 or more for two held values and 0.59 or more for four.
      - ``offset.offset_uv`` at every corner with ten samples; ``offset.preamp_offset_mv``.
    * - R10
      - Model against transistors under noise is a coin toss.

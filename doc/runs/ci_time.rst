@@ -223,3 +223,78 @@ minutes here, and the build (with ``make layout``) and the tests about 2 more. A
 slower that is about 105 minutes, under the 120 minutes that a landing may take, and about 75
 minutes on 2 cores of the review machine (2.2 times slower, as above). On a machine three times
 slower every run stays under 15 minutes, the moving-field run being the longest.
+
+With the gate-offset testbench
+------------------------------
+
+The gate-offset rows add two whole-circuit runs at ff_hot, and the comparator gained its second
+preamp stage. A fifth pair ran on 2026-12-22 on another machine of 8 cores, in the same way,
+with fresh clones of 3815de2 and of the commit "Comparator: a second preamp stage divides the
+latch's offset". This machine is slower than the one of the earlier pairs: 3815de2's own
+sign-off took 2.2 to 2.5 times as long as there. Once the new run had finished, the old one
+shared the machine with ``make crossings`` and the schematic runs of the README, so the machine
+stayed about as busy as before. Both gave SIGNOFF OPEN with only the pending rows failing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 3815de2: CPU time (wall)
+     - Newer commit: CPU time (wall)
+     - Ratio
+   * - fifth
+     - 21039 s (97.9 min)
+     - 10013 s (42.5 min)
+     - 0.476
+
+Run times of the fifth pair, summed for each testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - 3815de2: runs, summed time
+     - new: runs, summed time
+   * - loop
+     - 12, 13837 s
+     - 12, 4193 s
+   * - track
+     - 4, 3553 s
+     - 4, 1312 s
+   * - split
+     - 1, 1038 s
+     - 1, 378 s
+   * - field
+     - none
+     - 1, 581 s
+   * - gate_offset (new)
+     - none
+     - 2, 709 s
+   * - offset
+     - none
+     - 40, 1038 s
+   * - decide
+     - 4, 924 s
+     - 4, 347 s
+   * - startup
+     - 4, 948 s
+     - 4, 451 s
+   * - edge
+     - 4, 640 s
+     - 4, 418 s
+   * - held and stability
+     - 16 and 4, 178 s
+     - 16 and 4, 217 s
+   * - all
+     - 21118 s
+     - 9644 s
+
+The ratio is under the 0.5 that the design review allows after extraction, and the gate-offset
+runs are 7 % of the new run. On 2 cores of this machine the sign-off takes about 10013 / 2 s,
+83 minutes, with the drawn core's configuration and the build and tests a few more, so about
+90 minutes. This machine's 3815de2 run (351 core-minutes) is close to the review machine's
+372, which puts the new commit near 177 core-minutes there, about 95 minutes on 2 cores with the
+rest. A machine three times slower than the one of the earlier pairs is about 1.3 times slower
+than this one, which gives about 115 minutes, close to the 120 minutes that a landing may take.
+The longest single run was the moving-field testbench at 581 s here, against its time-out of
+45 minutes.

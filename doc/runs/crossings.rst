@@ -4,7 +4,8 @@ Crossings of the supply, temperature and passive ranges
 The sign-off corners pair slow MOS with 1.62 V and high resistors and capacitors, and fast MOS
 with 1.98 V and low ones. The specification's ranges (1.62 to 1.98 V, -40 to 125 C, the kit's
 process, resistor and capacitor corners) allow other crossings, and each block's shortest
-testbench was run once at three of them with ``make crossings`` on 2026-12-21:
+testbench was run once at three of them with ``make crossings`` on 2026-12-22, on the design
+with the comparator's second preamp stage:
 
 - slow and cold (ss_cold) at 1.98 V,
 - fast and hot (ff_hot) at 1.62 V,
@@ -38,11 +39,12 @@ Testbenches
      - whole circuit with the logic, OTA and virtual grounds in clocks 0 and 1 of each phase
    * - comparator (and the demod's sharing)
      - offset, decide
-     - decision offset over both swap states, signs of 56 decisions from held values
+     - decision offset over both swap states, the offset of each swap state, signs of 56
+       decisions from held values
 
-Devices are nominal except for two rows whose figures read exactly zero on symmetric devices:
-the OTA's DC output difference and the decision offset. Those ran the sign-off's first three
-mismatch samples.
+Devices are nominal except for the rows whose figures read exactly zero on symmetric devices.
+The OTA's DC output difference and the decision offset ran the sign-off's first three mismatch
+samples, and the offset of each swap state, whose spread is the figure, ran all ten.
 
 Worst temperature and supply with the passives reversed
 -------------------------------------------------------
@@ -199,7 +201,13 @@ Results
      - 0.5
      - 0.5
      - 0.5 (125 C, 1.62 V)
-     - 0.5 (125 C, 1.98 V), 0.25 (125 C, 1.62 V)
+     - 0.25 (125 C, 1.98 V), 0.5 (125 C, 1.62 V)
+   * - Offset of each swap state, mean plus and minus 3 sigma over ten samples, largest (mV)
+     - within 2.1
+     - 1.29
+     - 1.46
+     - 1.29 (125 C, 1.62 V)
+     - 1.28 (125 C, 1.98 V), 1.26 (125 C, 1.62 V)
 
 Every row is met at every crossing. The noise row is set at the typical corner only, and its
 figure is given for comparison. The stretch row for bandwidth (100 kHz) is met everywhere as
@@ -216,7 +224,7 @@ over the first pass and the selection sweep is 6.1 to 9.2.
 Of the amplifier's figures, the common-mode phase margin moves most, and it is the one figure
 that the crossings bring near its row. It is 45.7 deg at ss with low passives, 125 C and 1.62 V,
 0.7 deg above the row, where the sign-off's ss_hot (the same but for high passives) gives
-58.6 deg on the extracted netlist (fourth pair of "CI time"), and 51.0 deg at ff_hot at 1.62 V against 56.8 deg at 1.98 V.
+58.6 deg on the extracted netlist (fifth pair of "CI time"), and 51.0 deg at ff_hot at 1.62 V against 56.8 deg at 1.98 V.
 On the schematic netlists the same two cases gave 49.7 and 55.0 deg, so the drawn amplifier's
 wiring takes about 4 deg. Both cases cross near 3 MHz with the demodulator on the outputs.
 
@@ -234,6 +242,6 @@ loops' first steps of 8 LSB (20 mV at the output) fall at the end of the record.
 Run times
 ---------
 
-``make crossings`` took 6 min 48 s of wall time and 13.5 minutes of CPU time, with three runs at
-a time on a machine of 8 cores that was shared with a second simulation. Its longest runs are the
-edge, startup and decide testbenches, about one minute each.
+``make crossings`` took 21 minutes of wall time and about 50 minutes of CPU time (83 runs), with
+three runs at a time on a machine of 8 cores while a sign-off ran on the others. The ten
+mismatch samples of the offset testbench at five crossings are most of it.

@@ -39,7 +39,7 @@ KLayout and Magic and LVS in `signoff run signoff/ccia.toml`, which gives SIGNOF
 testbench that holds it simulates its extracted netlist (capacitance only, parallel fingers
 merged). The other blocks have no layout and are simulated from their SPICE netlists with no wire
 loads. The extracted column below comes from `signoff run signoff/tarn_spin.toml`, run on
-2026-12-21 on a clone of the design of this commit as the fourth side-by-side pair of
+2026-12-22 on a clone of the design of this commit as the fifth side-by-side pair of
 `doc/runs/ci_time.rst`. The schematic column comes from `signoff sim signoff/tarn_spin.toml` with
 `--schematic` on the same design and day, for the testbenches that hold the amplifier. The loop,
 split, track and moving-field testbenches carry the amplifier's input noise. Rows with mismatch
@@ -49,47 +49,51 @@ marks rows that the specification sets at the typical corner.
 
 | Row | Limit | Extracted | Schematic |
 |---|---|---|---|
-| Ripple at f_spin, input-referred, eight cycles after convergence | at most 100 uV | 31.0 uV (tt, sample 1) | 37.8 uV (ss_cold, sample 2) |
-| Ripple at 2 f_spin, input-referred, eight cycles after convergence | at most 100 uV | 27.8 uV (ss_cold, sample 3) | 31.1 uV (ff_hot, sample 3) |
-| DC offset, zero field, input-referred | at most 50 uV | 7.71 uV (tt, sample 1) | 6.14 uV (ss_cold, sample 3) |
+| Ripple at f_spin, input-referred, eight cycles after convergence | at most 100 uV | 30.7 uV (tt, sample 2) | 38.7 uV (ss_cold, sample 1) |
+| Ripple at 2 f_spin, input-referred, eight cycles after convergence | at most 100 uV | 19.7 uV (ss_cold, sample 2) | 16.3 uV (tt, sample 3) |
+| DC offset, zero field, input-referred | at most 50 uV | 8.13 uV (tt, sample 3) | 6.10 uV (ss_cold, sample 1) |
 | Convergence from power-up | at most 40 cycles | 12 cycles | 12 cycles |
 | Ripple with a 10 mT field, larger line (tt) | at most 100 uV | 28.7 uV | 18.5 uV |
 | Ripple with a 10 mT field, larger line | at most 100 uV | 28.7 uV (tt) | 30.9 uV (ff_hot) |
 | Gain | 94 to 106 V/V | 98.32 to 99.02 V/V | 99.78 to 100.14 V/V |
-| Supply current, plate included (tt) | at most 3.2 mA | 2.25 mA | 2.25 mA |
+| Supply current, plate included (tt) | at most 3.2 mA | 2.29 mA | 2.29 mA |
 | Bandwidth, choppers held | at least 40 kHz | 990 kHz (ss_hot) | 1132 kHz (ss_hot) |
 | Input-referred noise at 10 kHz, .noise estimate (tt) | at most 30 nV/rtHz | 17.7 nV/rtHz | 17.2 nV/rtHz |
 | Phase margin, differential loop | at least 60 deg | 93.2 deg (ff_hot) | 94.3 deg (ff_hot) |
 | Phase margin, common-mode loop | at least 45 deg | 56.8 deg (ff_hot) | 62.0 deg (ff_hot) |
 | Plate current | 0.95 to 1.05 mA | 0.992 to 1.011 mA | 0.992 to 1.011 mA |
-| Start-up settling | at most 20 us | 13.1 us (ss_cold) | 13.1 us (ss_cold) |
+| Start-up settling | at most 20 us | 13.1 us (ss_hot) | 13.1 us (ss_hot) |
 
 The extracted gain is about 1.2 % below the schematic's, because the wiring adds about 4 fF to
 each Cf of 200 fF and only 72 fF to each Cin of 20 pF (see "Layout of the amplifier" in
 `doc/design.rst`). The stretch rows at the typical corner, on the extracted netlist, gave
-31.0 uV at f_spin (missed by 1.0 uV in sample 1; 13.4 uV in another), 15.4 uV at 2 f_spin (met
-in all three samples) and 1296 kHz of bandwidth. On the schematic they gave 35.6, 23.3 uV and
-1503 kHz.
+30.7 uV at f_spin (missed by 0.7 uV in sample 2; 6.7 and 28.0 uV in the others), 6.4 uV at
+2 f_spin (met in all three samples) and 1296 kHz of bandwidth. On the schematic they gave
+34.2 uV (missed in two samples), 16.3 uV and 1503 kHz.
 
 The project's own rows, all met:
 
 | Row | Limit | Extracted | Schematic |
 |---|---|---|---|
-| Comparator decision offset, input-referred, both swap states | at most 10 uV | 0.5 uV (tt, sample 2; ten samples a corner) | same testbench, no amplifier |
+| Comparator decision offset, input-referred, mean of both swap states (a single decision, printed beside it) | at most 10 uV | 0.5 uV (tt, sample 8); a single decision up to 22.3 uV (ff_hot, sample 8); ten samples a corner | same testbench, no amplifier |
+| Comparator offset at its inputs in each swap state, mean plus and minus 3 sigma over ten samples | within 2.1 mV | -1.55 to +1.51 mV (ff_hot) | same testbench, no amplifier |
 | Wrong decisions from held values against 10 and 40 mT | 0 | 0 of 56 | same testbench, no amplifier |
 | Settled OTA output difference, choppers held | at most 2 mV | 0.62 mV (ss_cold, sample 1) | 0.88 mV (tt, sample 1) |
 | OTA tail source-drain voltage | at least 150 mV | 225 mV (ss_cold) | 227 mV (ss_cold) |
-| Split offsets (+1, -1, 0, 0) mV, ripple at f_spin and 2 f_spin | at most 100 uV | 17.7 and 4.29 uV | 26.7 and 1.26 uV |
+| Split offsets (+1, -1, 0, 0) mV, ripple at f_spin and 2 f_spin | at most 100 uV | 17.7 and 4.30 uV | 26.7 and 1.27 uV |
 | OTA output difference in clocks 0 and 1 of a phase | at most 400 mV | 165 mV (ff_hot) | 147 mV (ss_cold) |
-| Virtual-ground difference in clocks 0 and 1 of a phase | at most 30 mV | 3.34 mV (ss_cold) | 2.26 mV (ss_cold) |
+| Virtual-ground difference in clocks 0 and 1 of a phase | at most 30 mV | 3.34 mV (ss_cold) | 2.27 mV (ss_cold) |
 | Power-up into a 40 mT sine at 10 kHz, worst eight cycles of the error | at most 100 uV | 22.3 uV (tt) | 30.7 uV (tt) |
+| Comparator offset of 2.1 mV each way at a preamp gate (ff_hot, no noise), ripple at f_spin and 2 f_spin | at most 100 uV | 68.8 and 25.1 uV | 48.5 and 4.68 uV |
+| Comparator offset of 2.1 mV each way at a preamp gate (ff_hot, no noise), convergence | at most 40 cycles | 10 cycles | 11 cycles |
 | Core alone (`signoff/ccia.toml`): gain at 10 kHz, choppers held | 94 to 106 V/V | 98.35 to 98.71 V/V | 99.56 to 99.69 V/V |
 | Core alone: bandwidth, choppers held | at least 40 kHz | 1112 kHz (ss_hot) | 1283 kHz (ss_hot) |
 
 The two rows of the core alone come from `signoff run signoff/ccia.toml` (extracted) and
-`signoff sim signoff/ccia.toml core --schematic`, run on the same design and day. The loops'
-ripple figures carry the input noise, so two netlists that differ slightly give
-different draws, and the differences between the two columns in those rows are mostly that.
+`signoff sim signoff/ccia.toml core --schematic`, run on 2026-12-21 on the same core, which has
+not changed since. The loops' ripple figures carry the input noise, so two netlists that differ
+slightly give different draws, and the differences between the two columns in those rows are
+mostly that. The gate-offset rows carry no noise.
 The crossings of the specification's ranges (`doc/runs/crossings.rst`) meet every row as well;
 the closest is the common-mode phase margin, 45.7 deg at ss with low passives, 125 C and 1.62 V.
 The design review in `doc/design_review.rst` says which finding each row covers. The model, the
