@@ -28,7 +28,11 @@ Pins
    * - A, B, C, D
      - plate contacts in order around the plate
    * - OUTP, OUTN
-     - held differential output, 100 times the Hall voltage, for a capacitive load of 2 pF
+     - held differential output, 100 times the Hall voltage, for a capacitive load of 2 pF.
+       Fields up to 40 mT are in range (4 mV of Hall voltage, 0.4 V at the output). With a
+       40 mT field moving at 40 kHz from power-up, the model's eight-cycle ripple reaches
+       120.6 uV in the worst of 200 seeds, and up to 30 kHz it stays under 100 uV (see the
+       record "Moving field").
 
 Phases
 ------

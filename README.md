@@ -52,7 +52,7 @@ marks rows that the specification sets at the typical corner.
 | Ripple at f_spin, input-referred, eight cycles after convergence | at most 100 uV | 30.7 uV (tt, sample 2) | 38.7 uV (ss_cold, sample 1) |
 | Ripple at 2 f_spin, input-referred, eight cycles after convergence | at most 100 uV | 19.7 uV (ss_cold, sample 2) | 16.3 uV (tt, sample 3) |
 | DC offset, zero field, input-referred | at most 50 uV | 8.13 uV (tt, sample 3) | 6.10 uV (ss_cold, sample 1) |
-| Convergence from power-up | at most 40 cycles | 12 cycles | 12 cycles |
+| Convergence from power-up | at most 40 cycles | 12 cycles (the loop testbench's plate offsets) | 12 cycles |
 | Ripple with a 10 mT field, larger line (tt) | at most 100 uV | 28.7 uV | 18.5 uV |
 | Ripple with a 10 mT field, larger line | at most 100 uV | 28.7 uV (tt) | 30.9 uV (ff_hot) |
 | Gain | 94 to 106 V/V | 98.32 to 99.02 V/V | 99.78 to 100.14 V/V |
@@ -70,6 +70,14 @@ each Cf of 200 fF and only 72 fF to each Cin of 20 pF (see "Layout of the amplif
 30.7 uV at f_spin (missed by 0.7 uV in sample 2; 6.7 and 28.0 uV in the others), 6.4 uV at
 2 f_spin (met in all three samples) and 1296 kHz of bandwidth. On the schematic they gave
 34.2 uV (missed in two samples), 16.3 uV and 1503 kHz.
+
+Fields up to 40 mT are in range (4 mV of Hall voltage, 0.4 V at the output). With a 40 mT field
+moving at 40 kHz from power-up, the cycle-level model's eight-cycle ripple reaches 120.6 uV in
+the worst of 200 seeds, and up to 30 kHz it stays under 100 uV (`doc/runs/moving_field.rst`).
+The convergence figure is the worst of the loop testbench's runs, with its plate offsets (+1.0,
+-0.5, +0.3, -0.8 mV) and three mismatch samples a corner. Other offsets within the
+specification's 1 mV can take longer, and the gate-offset testbench's two sets took up to 11
+cycles.
 
 The project's own rows, all met:
 
