@@ -13,6 +13,7 @@ XMP1 tail pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 
 XMP2 tail2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=4
 
 * swap driver
+* minimum inverters, two switch gates each
 XMW1 straight swap VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2 straight swap VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMW3 crossed straight VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +43,7 @@ XMQN out2p outm tail2 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=4 ad=13.92 as=
 XRP2 out2p VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
 XRM2 out2m VSS VSS sky130_fd_pr__res_high_po W=1.41 L=108
 
-* StrongARM latch
+* StrongARM latch, evaluates while latch is high
 * over 1 V of gate drive on the 0.5 V preamp outputs
 XML1 set_side out2m stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 XML2 reset_side out2p stail VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
