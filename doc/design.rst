@@ -597,8 +597,9 @@ latch of NAND gates holds the result for the logic.
      - from the supply while it decides
      -
 
-Both stages sit at about 0.5 V, so the latch pair has over 1 V of gate drive and decides within
-a nanosecond at every corner. That gate drive also gives the latch a gain near one before its
+Both stages sit at about 0.5 V, so the latch pair has over 1 V of gate drive, and the latch
+alone decided 10 uV within a nanosecond at every corner (see "Comparator: the StrongARM latch
+raced the wrong way"). That gate drive also gives the latch a gain near one before its
 NMOS regeneration pair (4/0.15) turns on, so the latch alone has about 10 mV of offset at its
 inputs at ff_hot. The second stage is there to divide it. The first stage's pair is sized for
 the least offset referred to the amplifier input, which is reached when its gate capacitance
@@ -659,9 +660,9 @@ of the comparator that ``benches/gate_offset.py`` writes, and runs the loop test
 with nominal devices and no input noise, once with each sign and its own plate offsets (rows
 gate_offset_ripple_fspin, gate_offset_ripple_2fspin and gate_offset_convergence). Noise is left
 out, because it would dither the decisions through the band.
-The sign-off runs it at ff_hot. Once, on the design of this commit, it ran at every corner
-(``signoff sim signoff/tarn_spin.toml gate_offset --corner tt,ss_cold,ss_hot,ff_hot``, extracted
-amplifier):
+The sign-off runs it at ff_hot, and it ran once at the other corners with the same comparator
+(``signoff sim signoff/tarn_spin.toml gate_offset --corner tt,ss_cold,ss_hot``, extracted
+amplifier). The ff_hot column is the sign-off run of the fifth pair of "CI time":
 
 .. list-table::
    :header-rows: 1
